@@ -1,0 +1,193 @@
+"""Whole-circuit trim bench: run A trims with the logic in d_cosim, run B filters at the frozen code, run C at the fixed code."""
+
+import os
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+import measure  # noqa: E402
+
+PERIOD = 1 / 1.511e3
+RELEASE = 1e-3
+STOP = 13e-3
+SAME_SAMPLE_MV = 1.0
+BIAS_TOLERANCE = 0.10
+
+DUT = ("xdut vdd 0 ibias in bp lp code5 code4 code3 code2 code1 code0 half integrate ramp_reset "
+       "trim_en precharge cmp gatlog")
+
+# the DUT comes first in every deck, so that runs A, B and C draw the same mismatch for it
+RAMP = """vdd vdd 0 pwl(0 0 10u {vdd})
+vbs vbs 0 pwl(0 0 10u {vdd})
+iib vbs ibias pwl(0 0 10u {1u*ibias_scale})
+"""
+
+STEADY = """vdd vdd 0 {vdd}
+vbs vbs 0 {vdd}
+iib vbs ibias {1u*ibias_scale}
+"""
+
+BENCH = """iin 0 in dc 0 ac 1n
+rin in 0 1g
+cin in 0 2p
+vbp bp 0 0.6
+vlp lp 0 0.6
+"""
+
+PROBES = ("@n.xdut.xexbp.xm2.nsg13_lv_nmos[ids]", "@n.xdut.xexlp.xm2.nsg13_lv_nmos[ids]")
+
+
+class BenchError(Exception):
+    pass
+
+
+def ngspice(deck, name, folder):
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [line for line in log.splitlines() if re.search(r"^\s*(Error|error:)|Timestep too small|simulation\(s\) aborted", line)]
+    if done.returncode or bad:
+        raise BenchError(f"run {name} failed: {(bad or ['exit code %d' % done.returncode])[0].strip()}")
+    return log
+
+
+def value(log, name):
+    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", log)
+    if not found:
+        raise BenchError(f"no value {name} in the log")
+    return float(found[-1])
+
+
+def header():
+    return "".join(f'.include "{os.environ[key]}"\n' for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST")) + \
+        f'.include "{ROOT}/circuits/gatlog.spice"\n'
+
+
+def trim_deck(logic_file):
+    include = (ROOT / "benches" / "trim_logic.inc").read_text().replace("$ROOT/build/gatlog_trim.vvp", logic_file)
+    rise = 50e-9
+    cells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    return f"""* run A: supply ramp, reset, trim
+{header()}.include "{cells}"
+{DUT}
+{RAMP}{BENCH}
+vclk clks 0 pulse(0 {{vdd}} {PERIOD / 2} {rise} {rise} {PERIOD / 2 - rise} {PERIOD})
+rclk clks clk 1k
+vrst rsts 0 pwl(0 0 {RELEASE} 0 {RELEASE + rise} {{vdd}})
+rrst rsts rst_n 1k
+{include}
+.save v(clk) v(rst_n) v(done) i(vdd) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(half)
+.save v(xdut.vdum) {' '.join(PROBES)}
+.control
+tran 2u {STOP} 0 10u
+set wr_singlescale
+set wr_vecnames
+wrdata trim_a.txt v(clk) v(rst_n) v(done) i(vdd)
+print v(code5)[length(time)-1] v(code4)[length(time)-1] v(code3)[length(time)-1]
+print v(code2)[length(time)-1] v(code1)[length(time)-1] v(code0)[length(time)-1] v(half)[length(time)-1]
+let check_vdum = v(xdut.vdum)[length(time)-1]
+let bias_bp = {PROBES[0]}[length(time)-1]
+let bias_lp = {PROBES[1]}[length(time)-1]
+print check_vdum bias_bp bias_lp
+.endc
+.end
+"""
+
+
+def static_deck(name, code, half):
+    bits = "".join(f"vcode{bit} code{bit} 0 {{vdd*{(code >> bit) & 1}}}\n" for bit in range(6))
+    return f"""* run {name}: code {code} on static sources
+{header()}{DUT}
+{STEADY}{BENCH}
+{bits}vhalf half 0 {{vdd*{half}}}
+vint integrate 0 0
+vrr ramp_reset 0 {{vdd}}
+vten trim_en 0 0
+vpre precharge 0 0
+.control
+* the operating point has a latched solution next to the working one, and Newton from zero can land in
+* either; a 10 ms pseudo-transient from power-up reaches the working one, which bias_check then confirms
+optran 1 1 1 20u 10m 0
+op
+let check_vdum = v(xdut.vdum)
+let bias_bp = {PROBES[0]}
+let bias_lp = {PROBES[1]}
+print check_vdum bias_bp bias_lp
+ac dec 100 10 10k
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.txt i(vbp) i(vlp)
+.endc
+.end
+"""
+
+
+def filter_run(name, code, half, folder):
+    log = ngspice(static_deck(name, code, half), name, folder)
+    if "Transient op started" in log and "Transient op finished successfully" not in log:
+        raise BenchError(f"run {name}: ngspice found no operating point")
+    bias_check(name, log)
+    table = measure.read_wrdata(str(folder / f"{name}.txt"))
+    return log, measure.measure_ac(table, "i(vbp)", "i(vlp)")
+
+
+def bias_check(name, log):
+    """Both expanders must carry their bias, 1 uA times the corner's ibias_scale; a latched state leaves one near zero."""
+    expected = 1e-6 * float(os.environ.get("SIGNOFF_IBIAS_SCALE", "1"))
+    for output in ("bp", "lp"):
+        current = value(log, f"bias_{output}")
+        if abs(current - expected) > BIAS_TOLERANCE * expected:
+            raise BenchError(f"run {name}: the {output} expander carries {current * 1e6:.3f} uA, not within 10 % of its bias")
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vvp = ROOT / "build" / "gatlog_trim.vvp"
+    if not vvp.exists():
+        raise BenchError(f"{vvp} is missing: run make first")
+    # ngspice lowers the case of the d_cosim path, so the logic is linked from a lower-case folder
+    link_folder = Path(tempfile.mkdtemp(prefix="gatlog"))
+    link = link_folder / "trim.vvp"
+    link.symlink_to(vvp)
+
+    log_a = ngspice(trim_deck(str(link)), "trim_a", folder)
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    levels = [value(log_a, f"v(code{bit})[length(time)-1]") for bit in range(5, -1, -1)]
+    half = value(log_a, "v(half)[length(time)-1]")
+    if any(0.1 * vdd < level < 0.9 * vdd for level in levels + [half]) or half < 0.9 * vdd:
+        raise BenchError(f"run A ended with undecided code levels {levels} or half low ({half:.3f} V)")
+    code = int("".join("1" if level > vdd / 2 else "0" for level in levels), 2)
+    bias_check("A", log_a)
+    table = measure.read_wrdata(str(folder / "trim_a.txt"))
+    cycles = measure.measure_freeze(table, "v(rst_n)", "v(done)", "v(clk)", vdd)["freeze_cycles"]
+    idd = measure.measure_supply(table, "i(vdd)", RELEASE)["idd_ua"]
+
+    log_b, trimmed = filter_run("trim_b", code, 1, folder)
+    same = abs(value(log_a, "check_vdum") - value(log_b, "check_vdum")) * 1e3
+    if same > SAME_SAMPLE_MV:
+        raise BenchError(f"runs A and B disagree by {same:.2f} mV on vdum, so they are not the same sample")
+
+    fixed = int(re.search(r"fixed_code\s*=\s*(\d+)", (ROOT / "benches" / "fixed_code.inc").read_text())[1])
+    log_c, untrimmed = filter_run("trim_c", fixed, 1, folder)
+
+    print(f"code = {code}")
+    print(f"freeze_cycles = {cycles:.4f}")
+    print(f"idd_ua = {idd:.4f}")
+    for name in ("f0_hz", "f0_bp_hz", "f0_lp_hz", "q_bp"):
+        print(f"{name} = {trimmed[name]:.6g}")
+    print(f"f0_untrimmed_hz = {untrimmed['f0_hz']:.6g}")
+    print(f"same_sample_mv = {same:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, measure.MeasureError, KeyError, OSError) as error:
+        print(f"trim bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

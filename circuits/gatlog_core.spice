@@ -1,0 +1,141 @@
+* gatlog core: gate-driven state-space biquad, Q = 1, with its tuning copies and the replica capacitor
+.subckt gatlog_core vdd vss vin vdum vpre precharge v1f v2f idac rampsw ramp rampf vbnl
+
+* state capacitors, 10 pF each as two 5 pF plates
+xc1a v1 vss cap_cmim w=57.7u l=57.7u
+xc1b v1 vss cap_cmim w=57.7u l=57.7u
+xc2a v2 vss cap_cmim w=57.7u l=57.7u
+xc2b v2 vss cap_cmim w=57.7u l=57.7u
+
+* down-shifting followers, matched to the replica and target followers
+xf1a vdd v1 f1a vss sg13_lv_nmos w=3u l=10u ; 3u x 80u in eight segments, IC about 1, shift 0.25 V or more
+xf1b f1a v1 f1b vss sg13_lv_nmos w=3u l=10u
+xf1c f1b v1 f1c vss sg13_lv_nmos w=3u l=10u
+xf1d f1c v1 f1d vss sg13_lv_nmos w=3u l=10u
+xf1e f1d v1 f1e vss sg13_lv_nmos w=3u l=10u
+xf1f f1e v1 f1f vss sg13_lv_nmos w=3u l=10u
+xf1g f1f v1 f1g vss sg13_lv_nmos w=3u l=10u
+xf1h f1g v1 v1f vss sg13_lv_nmos w=3u l=10u
+xf2a vdd v2 f2a vss sg13_lv_nmos w=3u l=10u
+xf2b f2a v2 f2b vss sg13_lv_nmos w=3u l=10u
+xf2c f2b v2 f2c vss sg13_lv_nmos w=3u l=10u
+xf2d f2c v2 f2d vss sg13_lv_nmos w=3u l=10u
+xf2e f2d v2 f2e vss sg13_lv_nmos w=3u l=10u
+xf2f f2e v2 f2f vss sg13_lv_nmos w=3u l=10u
+xf2g f2f v2 f2g vss sg13_lv_nmos w=3u l=10u
+xf2h f2g v2 v2f vss sg13_lv_nmos w=3u l=10u
+xl1 v1f vbnl vss vss sg13_lv_nmos w=4u l=8u ; 50 nA vbnl unit
+xl2 v2f vbnl vss vss sg13_lv_nmos w=4u l=8u
+
+* node 1 pairs: +Vin +Vdum -V2, reference V1, all on s1
+xr1 r1 v1f s1 vss sg13_lv_nmos w=40u l=5u ng=8 ; 200 um2, IC 0.05 at rest
+xp1a p1a vin s1 vss sg13_lv_nmos w=40u l=5u ng=8
+xp1b p1b vdum s1 vss sg13_lv_nmos w=40u l=5u ng=8
+xn1 n1 v2f s1 vss sg13_lv_nmos w=40u l=5u ng=8
+* cascodes gated by the state node: every drain of a group tracks s1, so DIBL scales the group as a whole
+xkr1 d1 v1 r1 vss sg13_lv_nmos w=3u l=3u ; small gate load on v1
+xkp1a g1 v1 p1a vss sg13_lv_nmos w=3u l=3u
+xkp1b g1 v1 p1b vss sg13_lv_nmos w=3u l=3u
+xqp1a g1 vdum p1a vss sg13_lv_nmos w=3u l=3u ; rescue: off in operation, keeps the positive path alive if v1 collapses
+xqp1b g1 vdum p1b vss sg13_lv_nmos w=3u l=3u
+xkn1 v1 v1 n1 vss sg13_lv_nmos w=3u l=3u ; drains into its own node
+
+* node 2 pairs: +V1 -Vdum, reference V2, all on s2
+xr2 r2 v2f s2 vss sg13_lv_nmos w=40u l=5u ng=8
+xp2 p2 v1f s2 vss sg13_lv_nmos w=40u l=5u ng=8
+xn2 n2 vdum s2 vss sg13_lv_nmos w=40u l=5u ng=8
+xkr2 d2 v2 r2 vss sg13_lv_nmos w=3u l=3u
+xkp2 g2 v2 p2 vss sg13_lv_nmos w=3u l=3u
+xqp2 g2 vdum p2 vss sg13_lv_nmos w=3u l=3u ; rescue, as on node 1
+xkn2 v2 v2 n2 vss sg13_lv_nmos w=3u l=3u
+
+* positive terms, cascoded pMOS mirrors into the nodes
+xmd1 m1 g1 vdd vdd sg13_lv_pmos w=3u l=8u ; 24 um2, keeps the mirror node below 3 % of C
+xmc1 g1 vcp m1 vdd sg13_lv_pmos w=3u l=3u
+xmo1 o1 g1 vdd vdd sg13_lv_pmos w=3u l=8u
+xmk1 v1 vcp o1 vdd sg13_lv_pmos w=3u l=3u
+xmd2 m2 g2 vdd vdd sg13_lv_pmos w=3u l=8u
+xmc2 g2 vcp m2 vdd sg13_lv_pmos w=3u l=3u
+xmo2 o2 g2 vdd vdd sg13_lv_pmos w=3u l=8u
+xmk2 v2 vcp o2 vdd sg13_lv_pmos w=3u l=3u
+
+* source drivers: d rises when the reference starves and pulls s down
+xfd1 vdd d1 e1 vss sg13_lv_nmos w=0.5u l=10u ; high VGS lifts d above the reference cascode
+xle1 e1 vbnl vss vss sg13_lv_nmos w=4u l=8u ; 50 nA
+xsd1 s1 e1 sa1 vss sg13_lv_nmos w=0.3u l=10u ; sinks the group current; 0.3u/30u needs about 0.3 V, which lifts d1
+xsd1b sa1 e1 sb1 vss sg13_lv_nmos w=0.3u l=10u ; to the drain level of the other terms
+xsd1c sb1 e1 sl1 vss sg13_lv_nmos w=0.3u l=10u
+xsl1 sl1 vbnl vss vss sg13_lv_nmos w=4u l=8u ; caps the group at one vbnl unit, so a collapsed state recovers
+xcd1 d1 vss cap_cmim w=7u l=7u ; 75 fF, dominant pole of the driver loop
+xfd2 vdd d2 e2 vss sg13_lv_nmos w=0.5u l=10u
+xle2 e2 vbnl vss vss sg13_lv_nmos w=4u l=8u
+xsd2 s2 e2 sa2 vss sg13_lv_nmos w=0.3u l=10u
+xsd2b sa2 e2 sb2 vss sg13_lv_nmos w=0.3u l=10u
+xsd2c sb2 e2 sl2 vss sg13_lv_nmos w=0.3u l=10u
+xsl2 sl2 vbnl vss vss sg13_lv_nmos w=4u l=8u
+xcd2 d2 vss cap_cmim w=7u l=7u
+
+* tuning: idac into the nMOS master, 1/16 copies
+xtm1 idac idac tm1 vss sg13_lv_nmos w=48u l=10u ng=16 ; 16 fingers of the 3u copy
+xtm2 tm1 idac tm2 vss sg13_lv_nmos w=48u l=10u ng=16
+xtm3 tm2 idac vss vss sg13_lv_nmos w=48u l=10u ng=16
+xts1 ks idac ts1 vss sg13_lv_nmos w=3u l=10u ; constant -1 term of node 1
+xts2 ts1 idac ts2 vss sg13_lv_nmos w=3u l=10u
+xts3 ts2 idac vss vss sg13_lv_nmos w=3u l=10u
+xkts v1 v1 ks vss sg13_lv_nmos w=3u l=3u ; same cascode as the node terms
+xtp1 kp idac tp1 vss sg13_lv_nmos w=3u l=10u ; feeds the pMOS master
+xtp2 tp1 idac tp2 vss sg13_lv_nmos w=3u l=10u
+xtp3 tp2 idac vss vss sg13_lv_nmos w=3u l=10u
+xktp pm vcp kp vss sg13_lv_nmos w=3u l=3u
+
+* pMOS master and its copies: reference feeds of both nodes and the replica
+xpm pm0 pm vdd gatlog_core_copy ; 300 um2 each, 0.4 % sigma between replica and core
+xkpm pm vcp pm0 vdd sg13_lv_pmos w=3u l=3u
+xpc1 pc1 pm vdd gatlog_core_copy
+xkc1 d1 vcp pc1 vdd sg13_lv_pmos w=3u l=3u
+xpc2 pc2 pm vdd gatlog_core_copy
+xkc2 d2 vcp pc2 vdd sg13_lv_pmos w=3u l=3u
+xpc3 pc3 pm vdd gatlog_core_copy
+xkc3 rampsw vcp pc3 vdd sg13_lv_pmos w=3u l=3u
+
+* pMOS cascode bias
+xpb vcp vcp vdd vdd sg13_lv_pmos w=1u l=20u ; strong inversion, vcp about 0.4 V below vdd
+xnb vcp vbnl vss vss sg13_lv_nmos w=4u l=8u ; 50 nA
+
+* replica capacitor and its follower
+xcra ramp vss cap_cmim w=54.5u l=54.5u ; 8.9 pF in all: the whole-circuit trim at tt came out 11 % fast with
+xcrb ramp vss cap_cmim w=54.5u l=54.5u ; Crep equal to C, a systematic error whose cause is still open
+xfra vdd ramp fra vss sg13_lv_nmos w=3u l=10u
+xfrb fra ramp frb vss sg13_lv_nmos w=3u l=10u
+xfrc frb ramp frc vss sg13_lv_nmos w=3u l=10u
+xfrd frc ramp frd vss sg13_lv_nmos w=3u l=10u
+xfre frd ramp fre vss sg13_lv_nmos w=3u l=10u
+xfrf fre ramp frf vss sg13_lv_nmos w=3u l=10u
+xfrg frf ramp frg vss sg13_lv_nmos w=3u l=10u
+xfrh frg ramp rampf vss sg13_lv_nmos w=3u l=10u
+xlr rampf vbnl vss vss sg13_lv_nmos w=4u l=8u
+
+* precharge T-switches to vpre
+xpi prechb precharge vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xni prechb precharge vss vss sg13_lv_nmos w=0.5u l=0.13u
+xs1a v1 precharge t1 vss sg13_lv_nmos w=0.5u l=0.5u
+xs1b t1 precharge vpre vss sg13_lv_nmos w=0.5u l=0.5u
+xs1c t1 prechb vpre vss sg13_lv_nmos w=0.5u l=0.5u ; holds the middle at vpre when off
+xs2a v2 precharge t2 vss sg13_lv_nmos w=0.5u l=0.5u
+xs2b t2 precharge vpre vss sg13_lv_nmos w=0.5u l=0.5u
+xs2c t2 prechb vpre vss sg13_lv_nmos w=0.5u l=0.5u
+.ends gatlog_core
+
+* tuning copy, 3u x 100u as ten segments with their own mismatch draws
+.subckt gatlog_core_copy d g s
+xa d g a s sg13_lv_pmos w=3u l=10u
+xb a g b s sg13_lv_pmos w=3u l=10u
+xc b g c s sg13_lv_pmos w=3u l=10u
+xd c g e s sg13_lv_pmos w=3u l=10u
+xe e g f s sg13_lv_pmos w=3u l=10u
+xf f g h s sg13_lv_pmos w=3u l=10u
+xg h g i s sg13_lv_pmos w=3u l=10u
+xh i g j s sg13_lv_pmos w=3u l=10u
+xi j g k s sg13_lv_pmos w=3u l=10u
+xj k g s s sg13_lv_pmos w=3u l=10u
+.ends gatlog_core_copy

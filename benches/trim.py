@@ -152,11 +152,10 @@ def main():
     if not vvp.exists():
         raise BenchError(f"{vvp} is missing: run make first")
     # ngspice lowers the case of the d_cosim path, so the logic is linked from a lower-case folder
-    link_folder = Path(tempfile.mkdtemp(prefix="gatlog"))
-    link = link_folder / "trim.vvp"
-    link.symlink_to(vvp)
-
-    log_a = ngspice(trim_deck(str(link)), "trim_a", folder)
+    with tempfile.TemporaryDirectory(prefix="gatlog") as link_folder:
+        link = Path(link_folder) / "trim.vvp"
+        link.symlink_to(vvp)
+        log_a = ngspice(trim_deck(str(link)), "trim_a", folder)
     vdd = float(os.environ["SIGNOFF_VDD"])
     levels = [value(log_a, f"v(code{bit})[length(time)-1]") for bit in range(5, -1, -1)]
     half = value(log_a, "v(half)[length(time)-1]")

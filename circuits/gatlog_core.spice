@@ -33,21 +33,21 @@ xp1a p1a vin s1 vss sg13_lv_nmos w=40u l=5u ng=8
 xp1b p1b vdum s1 vss sg13_lv_nmos w=40u l=5u ng=8
 xn1 n1 v2f s1 vss sg13_lv_nmos w=40u l=5u ng=8
 * cascodes gated by the state node: every drain of a group tracks s1, so DIBL scales the group as a whole
-xkr1 d1 v1 r1 vss sg13_lv_nmos w=3u l=3u ; small gate load on v1
-xkp1a g1 v1 p1a vss sg13_lv_nmos w=3u l=3u
-xkp1b g1 v1 p1b vss sg13_lv_nmos w=3u l=3u
-xqp1a g1 vdum p1a vss sg13_lv_nmos w=3u l=3u ; rescue: off in operation, keeps the positive path alive if v1 collapses
-xqp1b g1 vdum p1b vss sg13_lv_nmos w=3u l=3u
-xkn1 v1 v1 n1 vss sg13_lv_nmos w=3u l=3u ; drains into its own node
+xkr1 d1 v1 r1 vss sg13_lv_nmos w=12u l=3u ng=4 ; W/L 4: a low VGS leaves the pair 5 UT at the fast corner
+xkp1a g1 v1 p1a vss sg13_lv_nmos w=12u l=3u ng=4
+xkp1b g1 v1 p1b vss sg13_lv_nmos w=12u l=3u ng=4
+xqp1a g1 vdum p1a vss sg13_lv_nmos w=12u l=3u ng=4 ; rescue: off in operation, keeps the positive path alive if v1 collapses
+xqp1b g1 vdum p1b vss sg13_lv_nmos w=12u l=3u ng=4
+xkn1 v1 v1 n1 vss sg13_lv_nmos w=12u l=3u ng=4 ; drains into its own node
 
 * node 2 pairs: +V1 -Vdum, reference V2, all on s2
 xr2 r2 v2f s2 vss sg13_lv_nmos w=40u l=5u ng=8
 xp2 p2 v1f s2 vss sg13_lv_nmos w=40u l=5u ng=8
 xn2 n2 vdum s2 vss sg13_lv_nmos w=40u l=5u ng=8
-xkr2 d2 v2 r2 vss sg13_lv_nmos w=3u l=3u
-xkp2 g2 v2 p2 vss sg13_lv_nmos w=3u l=3u
-xqp2 g2 vdum p2 vss sg13_lv_nmos w=3u l=3u ; rescue, as on node 1
-xkn2 v2 v2 n2 vss sg13_lv_nmos w=3u l=3u
+xkr2 d2 v2 r2 vss sg13_lv_nmos w=12u l=3u ng=4
+xkp2 g2 v2 p2 vss sg13_lv_nmos w=12u l=3u ng=4
+xqp2 g2 vdum p2 vss sg13_lv_nmos w=12u l=3u ng=4 ; rescue, as on node 1
+xkn2 v2 v2 n2 vss sg13_lv_nmos w=12u l=3u ng=4
 
 * positive terms, cascoded pMOS mirrors into the nodes
 xmd1 m1 g1 vdd vdd sg13_lv_pmos w=3u l=8u ; 24 um2, keeps the mirror node below 3 % of C
@@ -60,14 +60,18 @@ xmo2 o2 g2 vdd vdd sg13_lv_pmos w=3u l=8u
 xmk2 v2 vcp o2 vdd sg13_lv_pmos w=3u l=3u
 
 * source drivers: d rises when the reference starves and pulls s down
-xfd1 vdd d1 e1 vss sg13_lv_nmos w=0.5u l=10u ; high VGS lifts d above the reference cascode
+xfd1 vdd d1 h1 vss sg13_lv_nmos w=0.5u l=10u ; two followers lift d1 to the drain level of the node terms
+xfh1 vdd h1 e1 vss sg13_lv_nmos w=0.5u l=10u
+xlh1 h1 vbnl vss vss sg13_lv_nmos w=4u l=8u ; 50 nA
 xle1 e1 vbnl vss vss sg13_lv_nmos w=4u l=8u ; 50 nA
 xsd1 s1 e1 sa1 vss sg13_lv_nmos w=0.3u l=10u ; sinks the group current; 0.3u/30u needs about 0.3 V, which lifts d1
 xsd1b sa1 e1 sb1 vss sg13_lv_nmos w=0.3u l=10u ; to the drain level of the other terms
 xsd1c sb1 e1 sl1 vss sg13_lv_nmos w=0.3u l=10u
 xsl1 sl1 vbnl vss vss sg13_lv_nmos w=4u l=8u ; caps the group at one vbnl unit, so a collapsed state recovers
 xcd1 d1 vss cap_cmim w=7u l=7u ; 75 fF, dominant pole of the driver loop
-xfd2 vdd d2 e2 vss sg13_lv_nmos w=0.5u l=10u
+xfd2 vdd d2 h2 vss sg13_lv_nmos w=0.5u l=10u
+xfh2 vdd h2 e2 vss sg13_lv_nmos w=0.5u l=10u
+xlh2 h2 vbnl vss vss sg13_lv_nmos w=4u l=8u
 xle2 e2 vbnl vss vss sg13_lv_nmos w=4u l=8u
 xsd2 s2 e2 sa2 vss sg13_lv_nmos w=0.3u l=10u
 xsd2b sa2 e2 sb2 vss sg13_lv_nmos w=0.3u l=10u
@@ -82,11 +86,11 @@ xtm3 tm2 idac vss vss sg13_lv_nmos w=48u l=10u ng=16
 xts1 ks idac ts1 vss sg13_lv_nmos w=3u l=10u ; constant -1 term of node 1
 xts2 ts1 idac ts2 vss sg13_lv_nmos w=3u l=10u
 xts3 ts2 idac vss vss sg13_lv_nmos w=3u l=10u
-xkts v1 v1 ks vss sg13_lv_nmos w=3u l=3u ; same cascode as the node terms
+xkts v1 v1 ks vss sg13_lv_nmos w=12u l=3u ng=4 ; same cascode as the node terms
 xtp1 kp idac tp1 vss sg13_lv_nmos w=3u l=10u ; feeds the pMOS master
 xtp2 tp1 idac tp2 vss sg13_lv_nmos w=3u l=10u
 xtp3 tp2 idac vss vss sg13_lv_nmos w=3u l=10u
-xktp pm vcp kp vss sg13_lv_nmos w=3u l=3u
+xktp pm vcp kp vss sg13_lv_nmos w=12u l=3u ng=4
 
 * pMOS master and its copies: reference feeds of both nodes and the replica
 xpm pm0 pm vdd gatlog_core_copy ; 300 um2 each, 0.4 % sigma between replica and core
@@ -103,8 +107,8 @@ xpb vcp vcp vdd vdd sg13_lv_pmos w=1u l=20u ; strong inversion, vcp about 0.4 V 
 xnb vcp vbnl vss vss sg13_lv_nmos w=4u l=8u ; 50 nA
 
 * replica capacitor and its follower
-xcra ramp vss cap_cmim w=54.5u l=54.5u ; 8.9 pF in all: the whole-circuit trim at tt came out 11 % fast with
-xcrb ramp vss cap_cmim w=54.5u l=54.5u ; Crep equal to C, a systematic error whose cause is still open
+xcra ramp vss cap_cmim w=55.5u l=55.5u ; 9.24 pF in all: the whole-circuit trim at tt came out 8 % fast with
+xcrb ramp vss cap_cmim w=55.5u l=55.5u ; Crep equal to C, a systematic error whose cause is still open
 xfra vdd ramp fra vss sg13_lv_nmos w=3u l=10u
 xfrb fra ramp frb vss sg13_lv_nmos w=3u l=10u
 xfrc frb ramp frc vss sg13_lv_nmos w=3u l=10u
@@ -119,10 +123,14 @@ xlr rampf vbnl vss vss sg13_lv_nmos w=4u l=8u
 xpi prechb precharge vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xni prechb precharge vss vss sg13_lv_nmos w=0.5u l=0.13u
 xs1a v1 precharge t1 vss sg13_lv_nmos w=0.5u l=0.5u
+xs1ap v1 prechb t1 vdd sg13_lv_pmos w=0.5u l=0.5u ; the states sit up to 0.8 V at the slow corner
 xs1b t1 precharge vpre vss sg13_lv_nmos w=0.5u l=0.5u
+xs1bp t1 prechb vpre vdd sg13_lv_pmos w=0.5u l=0.5u
 xs1c t1 prechb vpre vss sg13_lv_nmos w=0.5u l=0.5u ; holds the middle at vpre when off
 xs2a v2 precharge t2 vss sg13_lv_nmos w=0.5u l=0.5u
+xs2ap v2 prechb t2 vdd sg13_lv_pmos w=0.5u l=0.5u
 xs2b t2 precharge vpre vss sg13_lv_nmos w=0.5u l=0.5u
+xs2bp t2 prechb vpre vdd sg13_lv_pmos w=0.5u l=0.5u
 xs2c t2 prechb vpre vss sg13_lv_nmos w=0.5u l=0.5u
 .ends gatlog_core
 

@@ -1,8 +1,10 @@
-"""Tests of scripts/measure.py on synthetic signals and on the ngspice output in tests/cases/measure."""
+"""Tests of scripts/measure.py on synthetic signals, on what ngspice writes for tests/cases/measure/rlc.sp and on
+the garbled files beside it."""
 
 import importlib.util
 import math
 import os
+import re
 import subprocess
 import sys
 import tempfile
@@ -15,6 +17,8 @@ ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "scripts" / "measure.py"
 CASES = ROOT / "tests" / "cases" / "measure"
 BOLTZMANN = 1.380649e-23
+RLC_FILES = ("rlc_ac.txt", "rlc_noise.txt", "rlc_tran.txt")
+NGSPICE_SECONDS = 120
 
 
 def load_measure():
@@ -25,6 +29,42 @@ def load_measure():
 
 
 measure = load_measure()
+
+
+def run_rlc(folder):
+    """Run ngspice on rlc.sp in folder and return what went wrong, or None."""
+    try:
+        done = subprocess.run(["ngspice", "-b", str(CASES / "rlc.sp")], cwd=folder, capture_output=True, text=True,
+                              stdin=subprocess.DEVNULL, timeout=NGSPICE_SECONDS)
+    except FileNotFoundError:
+        return "ngspice is not on PATH"
+    except subprocess.TimeoutExpired:
+        return f"ngspice ran over {NGSPICE_SECONDS} s on rlc.sp"
+    lines = (done.stdout + done.stderr).splitlines()
+    errors = [line.strip() for line in lines if re.match(r"\s*error", line, re.IGNORECASE)]
+    missing = [name for name in RLC_FILES if not (folder / name).is_file()]
+    if done.returncode or errors or missing:
+        return (f"ngspice on rlc.sp exited with {done.returncode}, printed {errors[:3] or lines[-3:]} "
+                f"and did not write {missing}")
+    return None
+
+
+_rlc = {}
+
+
+def rlc(name):
+    """Path of a file that ngspice writes for rlc.sp, which runs once, on first use, in a temporary folder."""
+    if "folder" not in _rlc:
+        _rlc["folder"] = tempfile.TemporaryDirectory(prefix="measure_rlc")
+        _rlc["error"] = run_rlc(Path(_rlc["folder"].name))
+    if _rlc["error"]:
+        raise RuntimeError(_rlc["error"])
+    return Path(_rlc["folder"].name) / name
+
+
+def tearDownModule():
+    if "folder" in _rlc:
+        _rlc.pop("folder").cleanup()
 
 
 def write_wrdata(path, scale_name, scale, columns):
@@ -117,7 +157,7 @@ class Folder(unittest.TestCase):
 
 class ReadTest(Folder):
     def test_ngspice_ac_file(self):
-        table = measure.read_wrdata(str(CASES / "rlc_ac.txt"))
+        table = measure.read_wrdata(str(rlc("rlc_ac.txt")))
         self.assertEqual(table.scale_name, "frequency")
         self.assertEqual(list(table.columns), ["i(vbp)", "i(vlp)", "v(t)"])
         self.assertTrue(np.iscomplexobj(table.complex("I(VBP)")))
@@ -125,12 +165,12 @@ class ReadTest(Folder):
         self.assertAlmostEqual(table.complex("i(vlp)")[0].real, -1e-6, delta=1e-12)
 
     def test_ngspice_noise_file(self):
-        table = measure.read_wrdata(str(CASES / "rlc_noise.txt"))
+        table = measure.read_wrdata(str(rlc("rlc_noise.txt")))
         self.assertEqual(list(table.columns), ["onoise_spectrum", "inoise_spectrum"])
         self.assertFalse(np.iscomplexobj(table.real("onoise_spectrum")))
 
     def test_ngspice_tran_file(self):
-        table = measure.read_wrdata(str(CASES / "rlc_tran.txt"))
+        table = measure.read_wrdata(str(rlc("rlc_tran.txt")))
         self.assertEqual(table.scale_name, "time")
         self.assertAlmostEqual(table.real("i(vdd)")[0], -1.2e-6, delta=1e-15)
 
@@ -145,13 +185,13 @@ class ReadTest(Folder):
             measure.read_wrdata(str(path))
 
     def test_missing_column(self):
-        table = measure.read_wrdata(str(CASES / "rlc_ac.txt"))
+        table = measure.read_wrdata(str(rlc("rlc_ac.txt")))
         with self.assertRaisesRegex(measure.MeasureError, "no column 'i\\(vout\\)'"):
             table.column("i(vout)")
 
     def test_real_and_complex_kinds(self):
-        ac = measure.read_wrdata(str(CASES / "rlc_ac.txt"))
-        noise = measure.read_wrdata(str(CASES / "rlc_noise.txt"))
+        ac = measure.read_wrdata(str(rlc("rlc_ac.txt")))
+        noise = measure.read_wrdata(str(rlc("rlc_noise.txt")))
         with self.assertRaisesRegex(measure.MeasureError, "complex"):
             ac.real("v(t)")
         with self.assertRaisesRegex(measure.MeasureError, "real"):
@@ -227,7 +267,7 @@ class AcTest(Folder):
         self.assertAlmostEqual(measure.measure_ac(table, "i(vbp)", "i(vlp)", target=600)["f0_hz"], 1000, delta=1)
 
     def test_ngspice_biquad(self):
-        table = measure.read_wrdata(str(CASES / "rlc_ac.txt"))
+        table = measure.read_wrdata(str(rlc("rlc_ac.txt")))
         figures = measure.measure_ac(table, "i(vbp)", "i(vlp)")
         self.assertAlmostEqual(figures["f0_bp_hz"], 1000, delta=1)
         self.assertAlmostEqual(figures["f0_lp_hz"], 1000, delta=1)
@@ -261,7 +301,7 @@ class AcTest(Folder):
             measure.measure_ac(self.ac_table(frequency, *biquad(frequency, 1000, 10.0)), "i(vbp)", "i(vlp)")
 
     def test_transient_file_refused(self):
-        table = measure.read_wrdata(str(CASES / "rlc_tran.txt"))
+        table = measure.read_wrdata(str(rlc("rlc_tran.txt")))
         with self.assertRaisesRegex(measure.MeasureError, "expected 'frequency'"):
             measure.measure_ac(table, "i(vdd)", "i(vhd)")
 
@@ -340,7 +380,7 @@ class FreezeTest(Folder):
             self.freeze(time, reset, done, clock)
 
     def test_ngspice_sources(self):
-        table = measure.read_wrdata(str(CASES / "rlc_tran.txt"))
+        table = measure.read_wrdata(str(rlc("rlc_tran.txt")))
         cycles = measure.measure_freeze(table, "v(rst_n)", "v(done)", "v(clk)", 1.2)["freeze_cycles"]
         self.assertAlmostEqual(cycles, 14.5, delta=0.01)
 
@@ -380,7 +420,7 @@ class SupplyTest(Folder):
                 measure.measure_supply(table, "i(vdd)", start, stop)
 
     def test_ngspice_supply(self):
-        table = measure.read_wrdata(str(CASES / "rlc_tran.txt"))
+        table = measure.read_wrdata(str(rlc("rlc_tran.txt")))
         figures = measure.measure_supply(table, "i(vdd)", 0.0, 10e-3)
         self.assertAlmostEqual(figures["idd_ua"], 1.2 + 1.0 * 2.001e-3 / 10e-3, delta=1e-4)
 
@@ -445,7 +485,7 @@ class ThdTest(Folder):
             self.thd(time, np.sin(2 * np.pi * self.frequency * time))
 
     def test_ngspice_sources(self):
-        table = measure.read_wrdata(str(CASES / "rlc_tran.txt"))
+        table = measure.read_wrdata(str(rlc("rlc_tran.txt")))
         self.assertAlmostEqual(measure.measure_thd(table, "i(vhd)", 200.0)["thd_pct"], 1.0, delta=0.01)
 
 
@@ -473,7 +513,7 @@ class NoiseTest(Folder):
         self.assertAlmostEqual(figures["noise_rms"] ** 2, 1e-16 * math.log(100), delta=1e-16 * math.log(100) * 1e-3)
 
     def test_ngspice_resistor_noise(self):
-        table = measure.read_wrdata(str(CASES / "rlc_noise.txt"))
+        table = measure.read_wrdata(str(rlc("rlc_noise.txt")))
         frequency = np.linspace(100, 10e3, 200001)
         low_pass = biquad(frequency, 1000.0, 1.0)[0]
         density = 4 * BOLTZMANN * 300.15 * 6283.185 * np.abs(low_pass) ** 2
@@ -488,7 +528,7 @@ class NoiseTest(Folder):
             measure.measure_noise(table)
 
     def test_complex_column(self):
-        table = measure.read_wrdata(str(CASES / "rlc_ac.txt"))
+        table = measure.read_wrdata(str(rlc("rlc_ac.txt")))
         with self.assertRaisesRegex(measure.MeasureError, "complex"):
             measure.measure_noise(table, "i(vlp)")
 
@@ -558,7 +598,7 @@ class MarginTest(Folder):
             self.margins({"v(ta)": (100, (10, 1e3)), "v(tb)": (0.5, (10, 1e3))})
 
     def test_ngspice_loop(self):
-        table = measure.read_wrdata(str(CASES / "rlc_ac.txt"))
+        table = measure.read_wrdata(str(rlc("rlc_ac.txt")))
         margin = measure.measure_margin(table, {"t": "v(t)"})["pm_deg"]
         self.assertAlmostEqual(margin, analytic_margin(100, (10, 1e3)), delta=0.2)
 
@@ -644,14 +684,14 @@ class OffsetTest(Folder):
 
 class CommandTest(unittest.TestCase):
     def test_ac(self):
-        result = run_command("ac", str(CASES / "rlc_ac.txt"), "--bp", "i(vbp)", "--lp", "i(vlp)", "--target", "1000")
+        result = run_command("ac", str(rlc("rlc_ac.txt")), "--bp", "i(vbp)", "--lp", "i(vlp)", "--target", "1000")
         self.assertEqual(result.returncode, 0, result.stderr)
         values = figures(result.stdout)
         self.assertEqual(list(values), ["f0_hz", "f0_bp_hz", "f0_lp_hz", "q_bp"])
         self.assertAlmostEqual(values["f0_hz"], 1000, delta=1)
 
     def test_freeze_with_vdd_from_environment(self):
-        arguments = ["freeze", str(CASES / "rlc_tran.txt"),
+        arguments = ["freeze", str(rlc("rlc_tran.txt")),
                      "--rst", "v(rst_n)", "--done", "v(done)", "--clock", "v(clk)"]
         result = run_command(*arguments, environment={"SIGNOFF_VDD": "1.2"})
         self.assertEqual(result.returncode, 0, result.stderr)
@@ -669,18 +709,18 @@ class CommandTest(unittest.TestCase):
         ]
         for arguments, name, expected in cases:
             with self.subTest(command=arguments[0]):
-                result = run_command(*arguments, environment={"SIGNOFF_DIR": str(CASES)})
+                result = run_command(*arguments, environment={"SIGNOFF_DIR": str(rlc("rlc_tran.txt").parent)})
                 self.assertEqual(result.returncode, 0, result.stderr)
                 self.assertAlmostEqual(figures(result.stdout)[name], expected, delta=abs(expected) * 1e-2)
 
     def test_margin_labels(self):
-        result = run_command("margin", str(CASES / "rlc_ac.txt"), "--loop", "main=v(t)", "--loop", "v(t)")
+        result = run_command("margin", str(rlc("rlc_ac.txt")), "--loop", "main=v(t)", "--loop", "v(t)")
         self.assertEqual(result.returncode, 0, result.stderr)
         values = figures(result.stdout)
         self.assertEqual(list(values), ["pm_deg", "pm_deg_main", "pm_deg_v_t"])
-        result = run_command("margin", str(CASES / "rlc_ac.txt"), "--loop", "t=v(t)", "--loop", "t=v(t)")
+        result = run_command("margin", str(rlc("rlc_ac.txt")), "--loop", "t=v(t)", "--loop", "t=v(t)")
         self.assertEqual(result.returncode, 1)
-        result = run_command("margin", str(CASES / "rlc_ac.txt"), "--loop", "v(t)", "--inverting")
+        result = run_command("margin", str(rlc("rlc_ac.txt")), "--loop", "v(t)", "--inverting")
         self.assertEqual(result.returncode, 1)
 
     def test_offset(self):
@@ -700,12 +740,12 @@ class CommandTest(unittest.TestCase):
     def test_errors_take_one_line(self):
         cases = [
             (["ac", str(CASES / "absent.txt"), "--bp", "i(vbp)", "--lp", "i(vlp)"], 1),
-            (["ac", str(CASES / "rlc_ac.txt"), "--bp", "i(vbx)", "--lp", "i(vlp)"], 1),
+            (["ac", str(rlc("rlc_ac.txt")), "--bp", "i(vbx)", "--lp", "i(vlp)"], 1),
             (["supply", str(CASES / "nan.txt"), "--column", "i(vdd)", "--start", "0"], 1),
             (["supply", str(CASES / "truncated.txt"), "--column", "i(vdd)", "--start", "0"], 1),
-            (["margin", str(CASES / "rlc_ac.txt"), "--loop", "i(vbp)"], 1),
-            (["thd", str(CASES / "rlc_tran.txt"), "--column", "i(vhd)"], 2),
-            (["noise", str(CASES / "rlc_noise.txt"), "--peak", "one"], 2),
+            (["margin", str(rlc("rlc_ac.txt")), "--loop", "i(vbp)"], 1),
+            (["thd", str(rlc("rlc_tran.txt")), "--column", "i(vhd)"], 2),
+            (["noise", str(rlc("rlc_noise.txt")), "--peak", "one"], 2),
             (["nosuch", "file.txt"], 2),
         ]
         for arguments, status in cases:

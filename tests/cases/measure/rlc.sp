@@ -1,5 +1,6 @@
 measure test circuits
-* rlc_ac.txt, rlc_noise.txt and rlc_tran.txt in this folder are written by ngspice -b rlc.sp
+* tests/test_measure.py runs ngspice -b rlc.sp in a temporary folder, where it writes rlc_ac.txt,
+* rlc_noise.txt and rlc_tran.txt
 
 * series rlc biquad (f0 = 1 kHz, Q = 1) whose loop current is the band-pass
 vin in 0 dc 0 ac 1

@@ -1,0 +1,60 @@
+SHELL := bash
+.SHELLFLAGS := -o pipefail -c
+
+PYTHON ?= $(or $(PYTHON_EXE),python3)
+CONFIG := signoff/gatlog.toml
+RTL := rtl/gatlog_trim.sv rtl/gatlog_trim_cosim.sv
+VVP := build/gatlog_trim.vvp
+STEPS := build unit trim-logic lock signoff
+
+# no __pycache__ beside the sources
+export PYTHONDONTWRITEBYTECODE := 1
+
+.PHONY: trim build test unit trim-logic lock signoff clean
+
+trim: $(VVP)
+	@status=0; \
+	signoff sim $(CONFIG) trim --corner tt --samples 0 | tee build/trim_tt.log || status=$$?; \
+	echo; \
+	grep -E 'code=.*f0_hz=' build/trim_tt.log || { echo "trim: no line with code and f0_hz"; status=1; }; \
+	exit $$status
+
+build: $(VVP)
+
+$(VVP): $(RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -s gatlog_trim_cosim -o $@ $(RTL)
+
+unit:
+	$(PYTHON) tests/run_unit.py
+
+trim-logic:
+	bash tests/trim_logic/run.sh
+
+lock:
+	signoff lock
+
+# CORES limits a run on a shared machine, since signoff takes every core by default
+signoff: $(VVP)
+	signoff run $(CONFIG) $(if $(CORES),-j $(CORES))
+
+# every step runs even after one fails, so the summary counts them all
+test:
+	@passed=0; failed=0; \
+	for step in $(STEPS); do \
+		echo "== $$step"; \
+		start=$$(date +%s); \
+		if $(MAKE) --no-print-directory $$step; then \
+			result=passed; passed=$$((passed + 1)); \
+		else \
+			result=FAILED; failed=$$((failed + 1)); \
+		fi; \
+		echo "== $$step $$result in $$(($$(date +%s) - start)) s"; \
+	done; \
+	echo "== signoff/pending"; \
+	if [ -f signoff/pending ]; then awk 1 signoff/pending; else echo "signoff/pending does not exist"; fi; \
+	echo "$$passed passed, $$failed failed"; \
+	[ $$failed -eq 0 ]
+
+clean:
+	rm -rf build

@@ -1,0 +1,164 @@
+Design review
+=============
+
+The plan (gatlog architecture) was reviewed before design work by reviewers who had no part in it.
+They worked concrete cases through it at the worst corner and reported each fault with its failing
+case. The findings R1 to R13 are set out in Design review of the gatlog plan, and the plan was
+changed to fix them. The table below keeps each finding with the fix as built in the circuits and
+the test or run that covers it. Simulation figures are from the schematic. A run marked pending
+has not been made.
+
+.. list-table:: Findings on the plan
+   :header-rows: 1
+   :widths: 5 30 12 35 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - R1
+     - A negative core term that drains straight into its state node has a VDS equal to the
+       reference VGS, 50 to 70 mV at tt and below 5 UT at the fast corner. f0 drops and node 1
+       can latch.
+     - Breaks f0
+     - Every exponential core device has a cascode. Each state node drives the pair gates through
+       a matched down-shifting nMOS follower (3u x 80u at 50 nA), so a negative term drains into
+       its node across the follower shift plus the reference VGS, about 0.3 V at tt. Compressor,
+       dummy and expanders have their sources on vlg, and the ORA common-gate input is biased
+       from vlg.
+     - Trim bench at tt (met). The DC operating-point table of the core at slow and fast is
+       pending.
+   * - R2
+     - The mirror of a positive term puts its node capacitance Cm in the signal path, where it
+       acts as -Cm. Large mirrors move the band-pass peak to 1348 Hz or oscillate.
+     - Breaks f0
+     - Positive terms go through cascoded pMOS mirrors of 3u/8u, which keep the mirror node
+       small. Cm is not copied into the replica balance. Crep is 8.9 pF, 11 % below C, because the
+       whole-circuit trim at tt came out 11 % fast with Crep equal to C. The cause of that error
+       is open (Design failures, section Trim 11 % fast).
+     - Trim bench at tt (``signoff sim signoff/gatlog.toml trim --corner tt``) gives a
+       band-pass peak of 1010 Hz, a low-pass -90 degree point of 982 Hz and q_bp 0.96. Slow and
+       fast pending.
+   * - R3
+     - A target pair at IC 0.1 adds a moderate-inversion term (+2.3 to +2.9 % on f0), and equal
+       source levels do not give an equal slope factor (+0.4 to +0.9 %).
+     - Costs margin
+     - The target pair is made of 8 and 64 core devices at a current ratio of 8, so its
+       geometric-mean density equals the core's. Its sources sit on their own diode-held node near
+       the core source level. It has its own reference current, which trim_en switches off.
+     - Model bench block runs (target voltage against the core's n UT ln 64), pending.
+   * - R4
+     - The comparator gate loads Crep alone (+0.5 to +1.9 % on f0), and an off reset switch leaks
+       24 to 128 pA into the ramp at the fast corner (+1.3 to +7 %).
+     - Breaks f0 at the fast corner
+     - The comparator hangs on the replica follower output, so the replica node and each state
+       node carry the same follower gate. Replica and precharge switches are T-switches whose
+       middle node is parked on the reset level or on the dump when off. The middle node is not
+       follower-driven yet.
+     - Trim bench at the fast corner and f0_mismatch, pending.
+   * - R5
+     - The kit draws a 4 nm width error for every instance. A 0.3 um wide copy has 1.35 % current
+       error and moves f0 by 1.67 %.
+     - Breaks f0_mismatch
+     - Matched devices are at least 3 um wide, and long channels are series segments (tuning
+       copies 10 x 3u/10u, followers 8 x 3u/10u). Ratios are set by finger count at equal W and
+       L, because in this kit a 4u/16u copy of a 4u/4u diode carried 7 times less current than
+       its W/L ratio gives.
+     - f0_mismatch, pending.
+   * - R6
+     - The f0 budget was worked at 27 C. At 0 C the target is 119 mV and three sigma plus the
+       systematic terms reached 5.2 %.
+     - Costs margin
+     - The budget is worked at 0 C (gatlog architecture, section Budgets). The core pair devices
+       are built at 200 um2 each, below the 300 um2 of that budget, and the comparator input
+       devices at 120 um2.
+     - f0 at the slow corner and f0_mismatch, pending.
+   * - R7
+     - Centring the quantisation with a slightly larger Crep works only near the nominal code,
+       because the LSB is 0.97 to 2.5 % of Itun across the range.
+     - Costs margin
+     - A half-unit DAC cell (two unit devices in series) is switched on after the freeze, which
+       centres the error at every code. Crep differs from C for another reason (R2).
+     - Trim bench at tt (code 16, half high). Slow and fast pending.
+   * - R8
+     - The trim range ignored the 1 pF node load. At wcs, 70 C and ibias 0.9 the code pinned at
+       63 and f0 fell to 938 Hz.
+     - Breaks f0 at a crossing
+     - The DAC unit is set by the finger count of the DAC reference diode so that tt trims near
+       code 23. Benches that run at a fixed code take it from one include file
+       (benches/fixed_code.inc). The include holds 23, while the trim bench at tt now finds
+       16 (R12).
+     - Crossing runs, pending.
+   * - R9
+     - From a cold start V2 can settle near 17 mV, because the positive mirror cannot overpower
+       the sink with S2 on its lower rail. The operating point of a filter run may land there.
+     - Breaks start-up and f0
+     - C1 and C2 are precharged through T-switches to vpre, made by a twin of the state follower
+       on a 1/20 dummy. Every core group's sink is capped at one vbnl unit, and rescue cascodes
+       gated by vdum keep the positive terms alive, so a collapsed state recovers. Before these
+       changes the operating point landed with V2 near 0.08 V and the low-pass expander at
+       0.07 nA.
+     - Trim bench at tt, whose runs A, B and C fail unless both expander currents are within
+       10 % of their bias (met). Startup bench pending.
+   * - R10
+     - A 1 MOhm and 1 uF input network settles in about 4 s, and a 500 nA peak clips for 95 ms.
+     - Breaks start-up and THD
+     - Every bench drives ``in`` as a Norton source, a current source with 1 GOhm and 2 pF in
+       shunt.
+     - Trim bench (met). THD and startup benches pending.
+   * - R11
+     - The DR of a class-A gate-driven biquad at Q = 1 with 10 pF is 54.2 dB with only the
+       exponential devices noisy, and about 51 dB with real mirrors and copies.
+     - Binding row not expected to be met
+     - None in the circuit. The limit is kept, and attempts to reach it go to the topology. The
+       analysis and the first recorded attempt are kept in Dynamic range.
+     - Noise bench, pending.
+   * - R12
+     - A DAC unit of 0.5 nA is not 16 core LSBs. Code 27 ran 2.2 % below nominal and code 63
+       reached only 1.50 times nominal.
+     - Costs range
+     - The unit is set by finger count on the DAC reference rather than by a current value.
+       With Crep at 8.9 pF the trim at tt settles 7 codes below the planned centre, so less
+       range is left at the low end.
+     - Trim bench at tt (code 16). open_loop pending.
+   * - R13
+     - CPU time was undercounted. CI holds about 25 whole-circuit trims of 13 to 17 ms each.
+     - Costs CI time
+     - Reset is released at 1 ms and run A stops at 13 ms. One whole-circuit trim at tt takes
+       about 90 s of transient plus two filter runs of about 15 s each.
+     - Timing of a slow-corner trim and the CI run time, pending.
+
+Second review
+-------------
+
+A second review of the plan worked three further cases through it, numbered 1 to 3 below.
+
+.. list-table:: Cases of the second review
+   :header-rows: 1
+   :widths: 5 35 38 22
+
+   * - Case
+     - Failing case
+     - Found or done
+     - Covered by
+   * - 1
+     - A full-scale input (1 uA peak at 700 Hz, Q = 1, low-pass gain 1.155) drives I2 below zero
+       and V2 collapses. Precharge acts only in reset, so the filter could stay silent until the
+       next reset.
+     - The sink cap and the rescue cascodes let a collapsed state recover. A DC operating-point
+       search no longer finds the latched state that it found before.
+     - Recovery test after a 1 uA peak at 700 Hz with precharge low, at every corner, pending.
+   * - 2
+     - With the code frozen, f0 = Itun/(2 pi n UT C) falls as 1/T. A trim at 27 C followed by
+       operation at 70 C lowers f0 by 12.5 %. The DAC is fed from ibias, which the benches hold
+       constant over temperature.
+     - Not fixed. The tuning current needs a PTAT reference.
+     - A run that trims at 27 C and measures f0 at 0 C and 70 C, pending.
+   * - 3
+     - Run A found a code without checking the core, and run B could reach a fresh, good
+       operating point, so a core latched during the trim would go unnoticed.
+     - Run A fails unless both expander bias currents are right at its end, after the logic has
+       released the core from precharge. Runs B and C check the same currents. The startup
+       bench holds precharge through the supply ramp and times settling from its release.
+     - Trim bench at tt (met). Startup bench, no run recorded.

@@ -45,12 +45,12 @@ echo "bias_bp_ua = $&bias_bp_ua"
 echo "bias_lp_ua = $&bias_lp_ua"
 let expected = expected_ua
 let worst = abs(bias_bp_ua - expected)
-if abs(bias_lp_ua - expected) > worst
+if abs(bias_lp_ua - expected) gt worst
   let worst = abs(bias_lp_ua - expected)
 end
 
 * no response file is written for a latched or failed operating point, so the post script fails the run
-if worst > 0.1*expected
+if worst gt 0.1*expected
   echo "error: an expander bias is more than 10 % off, latched operating point"
 else
   ac dec 100 10 10k

@@ -59,30 +59,30 @@ echo "final_bp_ua = $&final_bp_ua"
 echo "final_lp_ua = $&final_lp_ua"
 
 * largest deviation over the last millisecond, to show that the end values are final
-let late = time > 9m
+let late = time gt 9m
 let drift_bp = vecmax(abs(bp/final_bp_ua - 1)*late)
 let drift_lp = vecmax(abs(lp/final_lp_ua - 1)*late)
 let drift_pct = 100*drift_bp
-if drift_lp > drift_bp
+if drift_lp gt drift_bp
   let drift_pct = 100*drift_lp
 end
 echo "drift_pct = $&drift_pct"
 
 * settling: the last sample outside 1 % of the final value, for either current
-let out_bp = abs(bp/final_bp_ua - 1) > 0.01
-let out_lp = abs(lp/final_lp_ua - 1) > 0.01
+let out_bp = abs(bp/final_bp_ua - 1) gt 0.01
+let out_lp = abs(lp/final_lp_ua - 1) gt 0.01
 let settle_bp_ms = vecmax(time*out_bp)*1e3
 let settle_lp_ms = vecmax(time*out_lp)*1e3
 let settle_ms = settle_bp_ms
-if settle_lp_ms > settle_ms
+if settle_lp_ms gt settle_ms
   let settle_ms = settle_lp_ms
 end
 let after_release_ms = settle_ms - release_ms
 let worst = abs(final_bp_ua - expected_ua)
-if abs(final_lp_ua - expected_ua) > worst
+if abs(final_lp_ua - expected_ua) gt worst
   let worst = abs(final_lp_ua - expected_ua)
 end
-if worst > 0.1*expected_ua
+if worst gt 0.1*expected_ua
   echo "error: an expander bias is more than 10 % off at the end, latched start-up"
 else
   echo "settle_bp_ms = $&settle_bp_ms"

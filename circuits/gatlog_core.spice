@@ -83,10 +83,14 @@ xcd2 d2 vss cap_cmim w=7u l=7u
 xtm1 idac idac tm1 vss sg13_lv_nmos w=48u l=10u ng=16 ; 16 fingers of the 3u copy
 xtm2 tm1 idac tm2 vss sg13_lv_nmos w=48u l=10u ng=16
 xtm3 tm2 idac vss vss sg13_lv_nmos w=48u l=10u ng=16
-xts1 ks idac ts1 vss sg13_lv_nmos w=3u l=10u ; constant -1 term of node 1
-xts2 ts1 idac ts2 vss sg13_lv_nmos w=3u l=10u
-xts3 ts2 idac vss vss sg13_lv_nmos w=3u l=10u
-xkts v1 v1 ks vss sg13_lv_nmos w=12u l=3u ng=4 ; same cascode as the node terms
+xts1 ks kd ts1 vss sg13_lv_nmos w=3u l=10u ; constant -1 term of node 1, a 1:1 copy of a pMOS tuning copy
+xts2 ts1 kd ts2 vss sg13_lv_nmos w=3u l=10u
+xts3 ts2 kd vss vss sg13_lv_nmos w=3u l=10u
+xkts v1 kt ks vss sg13_lv_nmos w=12u l=3u ng=4 ; holds ks at the diode's own drain level against DIBL
+xtd1 kd kd td1 vss sg13_lv_nmos w=3u l=10u ; the diode of that copy, under a diode-connected cascode
+xtd2 td1 kd td2 vss sg13_lv_nmos w=3u l=10u
+xtd3 td2 kd vss vss sg13_lv_nmos w=3u l=10u
+xktd kt kt kd vss sg13_lv_nmos w=12u l=3u ng=4
 xtp1 kp idac tp1 vss sg13_lv_nmos w=3u l=10u ; feeds the pMOS master
 xtp2 tp1 idac tp2 vss sg13_lv_nmos w=3u l=10u
 xtp3 tp2 idac vss vss sg13_lv_nmos w=3u l=10u
@@ -101,6 +105,8 @@ xpc2 pc2 pm vdd gatlog_core_copy
 xkc2 d2 vcp pc2 vdd sg13_lv_pmos w=3u l=3u
 xpc3 pc3 pm vdd gatlog_core_copy
 xkc3 rampsw vcp pc3 vdd sg13_lv_pmos w=3u l=3u
+xpc4 pc4 pm vdd gatlog_core_copy
+xkc4 kt vcp pc4 vdd sg13_lv_pmos w=3u l=3u
 
 * pMOS cascode bias
 xpb vcp vcp vdd vdd sg13_lv_pmos w=1u l=20u ; strong inversion, vcp about 0.4 V below vdd

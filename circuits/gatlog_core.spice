@@ -60,18 +60,16 @@ xmo2 o2 g2 vdd vdd sg13_lv_pmos w=3u l=8u
 xmk2 v2 vcp o2 vdd sg13_lv_pmos w=3u l=3u
 
 * source drivers: d rises when the reference starves and pulls s down
-xfd1 vdd d1 h1 vss sg13_lv_nmos w=0.5u l=10u ; two followers lift d1 to the drain level of the node terms
-xfh1 vdd h1 e1 vss sg13_lv_nmos w=0.5u l=10u
-xlh1 h1 vbnl vss vss sg13_lv_nmos w=4u l=8u ; 50 nA
+xfd1 vdd d1 h1 vss sg13_lv_nmos w=0.15u l=10u ; 0.15u/20u in moderate inversion puts d near the drain level of the node terms
+xfh1 h1 d1 e1 vss sg13_lv_nmos w=0.15u l=10u
 xle1 e1 vbnl vss vss sg13_lv_nmos w=4u l=8u ; 50 nA
 xsd1 s1 e1 sa1 vss sg13_lv_nmos w=0.3u l=10u ; sinks the group current; 0.3u/30u needs about 0.3 V, which lifts d1
 xsd1b sa1 e1 sb1 vss sg13_lv_nmos w=0.3u l=10u ; to the drain level of the other terms
 xsd1c sb1 e1 sl1 vss sg13_lv_nmos w=0.3u l=10u
 xsl1 sl1 vbnl vss vss sg13_lv_nmos w=4u l=8u ; caps the group at one vbnl unit, so a collapsed state recovers
 xcd1 d1 vss cap_cmim w=7u l=7u ; 75 fF, dominant pole of the driver loop
-xfd2 vdd d2 h2 vss sg13_lv_nmos w=0.5u l=10u
-xfh2 vdd h2 e2 vss sg13_lv_nmos w=0.5u l=10u
-xlh2 h2 vbnl vss vss sg13_lv_nmos w=4u l=8u
+xfd2 vdd d2 h2 vss sg13_lv_nmos w=0.15u l=10u
+xfh2 h2 d2 e2 vss sg13_lv_nmos w=0.15u l=10u
 xle2 e2 vbnl vss vss sg13_lv_nmos w=4u l=8u
 xsd2 s2 e2 sa2 vss sg13_lv_nmos w=0.3u l=10u
 xsd2b sa2 e2 sb2 vss sg13_lv_nmos w=0.3u l=10u
@@ -91,6 +89,7 @@ xtd1 kd kd td1 vss sg13_lv_nmos w=3u l=10u ; the diode of that copy, under a dio
 xtd2 td1 kd td2 vss sg13_lv_nmos w=3u l=10u
 xtd3 td2 kd vss vss sg13_lv_nmos w=3u l=10u
 xktd kt kt kd vss sg13_lv_nmos w=12u l=3u ng=4
+xkt2 kt2 kt2 kt vss sg13_lv_nmos w=0.3u l=10u ; lifts the pMOS copy's drain near the reference feeds, whose level it must share
 xtp1 kp idac tp1 vss sg13_lv_nmos w=3u l=10u ; feeds the pMOS master
 xtp2 tp1 idac tp2 vss sg13_lv_nmos w=3u l=10u
 xtp3 tp2 idac vss vss sg13_lv_nmos w=3u l=10u
@@ -106,7 +105,7 @@ xkc2 d2 vcp pc2 vdd sg13_lv_pmos w=3u l=3u
 xpc3 pc3 pm vdd gatlog_core_copy
 xkc3 rampsw vcp pc3 vdd sg13_lv_pmos w=3u l=3u
 xpc4 pc4 pm vdd gatlog_core_copy
-xkc4 kt vcp pc4 vdd sg13_lv_pmos w=3u l=3u
+xkc4 kt2 vcp pc4 vdd sg13_lv_pmos w=3u l=3u
 
 * pMOS cascode bias
 xpb vcp vcp vdd vdd sg13_lv_pmos w=1u l=20u ; strong inversion, vcp about 0.4 V below vdd

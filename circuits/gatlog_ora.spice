@@ -5,7 +5,9 @@
 xncg x vcg in vss sg13_lv_nmos w=20u l=2u ng=4 ; W/L 10, weak inversion, 1/gm about 80 kOhm
 xpx x x vdd vdd sg13_lv_pmos w=40u l=2u ng=4 ; weak inversion keeps x high for the input device
 xpy y x vdd vdd sg13_lv_pmos w=40u l=2u ng=4 ; mirrors the input current onto y
-xny y vbnl vss vss sg13_lv_nmos w=32u l=8u ng=8 ; eight vbnl units, two vbp units, so the compressor sees five vbp units in all
+xpyr yr vbp vdd vdd sg13_lv_pmos w=8u l=4u ng=2 ; two vbp units, so the compressor sees five vbp units in all
+xnyr yr yr vss vss sg13_lv_nmos w=8u l=4u ng=2
+xny y yr vss vss sg13_lv_nmos w=8u l=4u ng=2 ; 0.4 uA, drain near the diode's level
 
 * Miller stage, 0.4 uA
 xn2 vin y vss vss sg13_lv_nmos w=10u l=2u ; gain stage

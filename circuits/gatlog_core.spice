@@ -81,13 +81,19 @@ xcd2 d2 vss cap_cmim w=7u l=7u
 xtm1 idac idac tm1 vss sg13_lv_nmos w=48u l=10u ng=16 ; 16 fingers of the 3u copy
 xtm2 tm1 idac tm2 vss sg13_lv_nmos w=48u l=10u ng=16
 xtm3 tm2 idac vss vss sg13_lv_nmos w=48u l=10u ng=16
-xts1 ks kd ts1 vss sg13_lv_nmos w=3u l=10u ; constant -1 term of node 1, a 1:1 copy of a pMOS tuning copy
-xts2 ts1 kd ts2 vss sg13_lv_nmos w=3u l=10u
-xts3 ts2 kd vss vss sg13_lv_nmos w=3u l=10u
+xts1 ks kd ts1 vss sg13_lv_nmos w=1u l=10u ; constant -1 term of node 1, a 1:1 copy of a pMOS tuning copy; 1u/60u
+xts2 ts1 kd ts2 vss sg13_lv_nmos w=1u l=10u ; keeps the diode at 4 UT or more at the fast corner
+xts3 ts2 kd ts3 vss sg13_lv_nmos w=1u l=10u
+xts4 ts3 kd ts4 vss sg13_lv_nmos w=1u l=10u
+xts5 ts4 kd ts5 vss sg13_lv_nmos w=1u l=10u
+xts6 ts5 kd vss vss sg13_lv_nmos w=1u l=10u
 xkts v1 kt ks vss sg13_lv_nmos w=12u l=3u ng=4 ; holds ks at the diode's own drain level against DIBL
-xtd1 kd kd td1 vss sg13_lv_nmos w=3u l=10u ; the diode of that copy, under a diode-connected cascode
-xtd2 td1 kd td2 vss sg13_lv_nmos w=3u l=10u
-xtd3 td2 kd vss vss sg13_lv_nmos w=3u l=10u
+xtd1 kd kd td1 vss sg13_lv_nmos w=1u l=10u ; the diode of that copy, under a diode-connected cascode
+xtd2 td1 kd td2 vss sg13_lv_nmos w=1u l=10u
+xtd3 td2 kd td3 vss sg13_lv_nmos w=1u l=10u
+xtd4 td3 kd td4 vss sg13_lv_nmos w=1u l=10u
+xtd5 td4 kd td5 vss sg13_lv_nmos w=1u l=10u
+xtd6 td5 kd vss vss sg13_lv_nmos w=1u l=10u
 xktd kt kt kd vss sg13_lv_nmos w=12u l=3u ng=4
 xkt2 kt2 kt2 kt vss sg13_lv_nmos w=0.3u l=10u ; lifts the pMOS copy's drain near the reference feeds, whose level it must share
 xtp1 kp idac tp1 vss sg13_lv_nmos w=3u l=10u ; feeds the pMOS master

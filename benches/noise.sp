@@ -38,8 +38,8 @@ vpre precharge 0 0
 .control
 set num_threads=1
 
-* the operating point has a latched solution next to the working one; a 10 ms pseudo-transient
-* from power-up reaches the working one, and both expander biases must then be within 10 %
+* the whole circuit has had a second DC solution beside the one it powers up into, so the operating
+* point (a 10 ms pseudo-transient as the last resort) counts only with both expander biases within 10 %
 optran 1 1 1 20u 10m 0
 op
 let bias_bp_ua = @n.xdut.xexbp.xm2.nsg13_lv_nmos[ids]*1e6
@@ -54,7 +54,7 @@ end
 
 * no noise file is written for a latched or failed operating point, so the post script fails the run
 if worst gt 0.1*expected
-  echo "error: an expander bias is more than 10 % off, latched operating point"
+  echo "error: an expander bias is more than 10 % off, latched or wrong operating point"
 else
   noise v(lpsense) iin dec 100 50 20k
   setplot noise1

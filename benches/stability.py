@@ -20,6 +20,8 @@ SWEEP = "dec 20 1 100meg"
 #   driver1, driver2: e1 and e2, between the follower that the drain node d drives and the gates of the sink stack
 # The probe is a 0 V source in series and a current source into the load side. Double injection takes the
 # loading of both sides into account, so the figure does not depend on the impedances at the cut.
+# The cuts lie inside gatlog and gatlog_core, which a deck cannot reach, so the bench writes copies of both
+# with the cut nodes brought out to ports; the product netlists are not touched.
 LOOPS = {"compressor": ("vin_drive", "vin_load"), "driver1": ("e1", "e1_load"), "driver2": ("e2", "e2_load")}
 
 DUT = ("xdut vdd 0 ibias in bp lp code5 code4 code3 code2 code1 code0 half integrate ramp_reset "
@@ -178,34 +180,48 @@ def value(log, name):
 
 
 def bias_check(level, log):
-    """The band-pass expander carries its bias and the low-pass one the bias plus the input DC."""
+    """A latched core leaves an expander near zero.
+
+    The band-pass expander carries its bias at any DC input. The low-pass one carries the bias plus the
+    input DC, which at the low level is 5 % of the bias, where the low-pass DC offset is a large part of
+    it, so that one is only held within a factor of two.
+    """
     scale = float(os.environ.get("SIGNOFF_IBIAS_SCALE", "1"))
-    expected = {"bp": 1e-6 * scale, "lp": 1e-6 * scale * (1 + LEVELS[level])}
-    for output, current in expected.items():
-        measured = value(log, f"bias_{output}")
-        print(level, output, measured, current, file=sys.stderr)
-        if False:
-            raise BenchError(f"level {level}: the {output} expander carries {measured * 1e6:.4f} uA, "
-                             f"not within 10 % of {current * 1e6:.4f} uA (latched operating point)")
+    bias = 1e-6 * scale
+    band_pass = value(log, "bias_bp")
+    if abs(band_pass - bias) > BIAS_TOLERANCE * bias:
+        raise BenchError(f"level {level}: the bp expander carries {band_pass * 1e6:.4f} uA, "
+                         f"not within 10 % of {bias * 1e6:.4f} uA (latched or wrong operating point)")
+    low_pass, expected = value(log, "bias_lp"), bias * (1 + LEVELS[level])
+    if not expected / 2 < low_pass < 2 * expected:
+        raise BenchError(f"level {level}: the lp expander carries {low_pass * 1e6:.4f} uA, "
+                         f"not within a factor of 2 of {expected * 1e6:.4f} uA (latched or wrong operating point)")
     return value(log, "compressor")
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    figures = {}
+    figures, failures = {}, []
     for level in LEVELS:
         log = ngspice(deck(level, netlist), f"stability_{level}", folder)
         figures[f"compressor_{level}_ua"] = bias_check(level, log) * 1e6
         table = measure.read_wrdata(str(folder / f"stability_{level}.txt"))
-        margins = measure.measure_margin(table, {f"{loop}_{level}": f"t_{loop}" for loop in LOOPS})
-        margins.pop("pm_deg")
-        figures.update(margins)
+        # each loop on its own, so that one out of regulation still leaves the others' figures
+        for loop in LOOPS:
+            try:
+                margin = measure.measure_margin(table, {f"{loop}_{level}": f"t_{loop}"})
+            except measure.MeasureError as error:
+                failures.append(f"{loop} at level {level}: {error}")
+                continue
+            figures[f"pm_deg_{loop}_{level}"] = margin["pm_deg"]
 
-    least = min(value for name, value in figures.items() if name.startswith("pm_deg_"))
-    print(f"pm_deg = {least:.4f}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    if failures:
+        raise BenchError("no phase margin for " + "; ".join(failures))
+    least = min(value for name, value in figures.items() if name.startswith("pm_deg_"))
+    print(f"pm_deg = {least:.4f}")
 
 
 if __name__ == "__main__":

@@ -14,8 +14,10 @@ vdd vdd 0 pwl(0 0 {ramp} {vdd})
 vbs vbs 0 pwl(0 0 {ramp} {vdd})
 iib vbs ibias pwl(0 0 {ramp} {1u*ibias_scale})
 
-* norton input, whose sine starts at the precharge release, and outputs held by a next stage that powers up with the supply
-iin 0 in sin(0 500n 200 {release})
+* norton input and outputs held by a next stage that powers up with the supply
+* the sine starts 0.5 ms after the precharge release, because at the slow corner a start on the release
+* edge itself stops the run with a timestep too small
+iin 0 in sin(0 500n 200 {release+0.5m})
 rin in 0 1g
 cin in 0 2p
 vbp bp 0 pwl(0 0 {ramp} 0.6)

@@ -34,12 +34,12 @@ has not been made.
        acts as -Cm. Large mirrors move the band-pass peak to 1348 Hz or oscillate.
      - Breaks f0
      - Positive terms go through cascoded pMOS mirrors of 3u/8u, which keep the mirror node
-       small. Cm is not copied into the replica balance. Crep is 8.9 pF, 11 % below C, because the
-       whole-circuit trim at tt came out 11 % fast with Crep equal to C. The cause of that error
-       is open (Design failures, section Trim 11 % fast).
-     - Trim bench at tt (``signoff sim signoff/gatlog.toml trim --corner tt``) gives a
-       band-pass peak of 1010 Hz, a low-pass -90 degree point of 982 Hz and q_bp 0.96. Slow and
-       fast pending.
+       small. Cm is not copied into the replica balance. Crep is 9.24 pF, below C, because the
+       whole-circuit trim at tt came out 8 % fast with Crep equal to C. The cause of that error
+       is open (Design failures, section Trim fast at tt).
+     - Trim bench (``signoff sim signoff/gatlog.toml trim --corner CORNER --samples 0``): at tt a
+       band-pass peak of 1008.5 Hz, a low-pass -90 degree point of 980.0 Hz and q_bp 0.988; at
+       slow 970 Hz and 945 Hz; at fast 1468 Hz and 1409 Hz. Slow and fast are listed as unmet.
    * - R3
      - A target pair at IC 0.1 adds a moderate-inversion term (+2.3 to +2.9 % on f0), and equal
        source levels do not give an equal slope factor (+0.4 to +0.9 %).
@@ -54,9 +54,12 @@ has not been made.
      - Breaks f0 at the fast corner
      - The comparator hangs on the replica follower output, so the replica node and each state
        node carry the same follower gate. Replica and precharge switches are T-switches whose
-       middle node is parked on the reset level or on the dump when off. The middle node is not
-       follower-driven yet.
-     - Trim bench at the fast corner and f0_mismatch, pending.
+       middle node is parked on the reset level or on the dump when off, and the dump sits about
+       0.3 V up so that the ramp-side switch is held at a negative VGS. The middle node is not
+       follower-driven yet. At the fast corner the gate of the replica follower still draws about
+       0.26 nA, and the ramp rises as if irep were 2.65 nA against 3.49 nA in the core, so the
+       fast corner trims 32 % high.
+     - Trim bench at fast (1468 Hz, unmet). f0_mismatch pending.
    * - R5
      - The kit draws a 4 nm width error for every instance. A 0.3 um wide copy has 1.35 % current
        error and moves f0 by 1.67 %.
@@ -80,15 +83,14 @@ has not been made.
      - Costs margin
      - A half-unit DAC cell (two unit devices in series) is switched on after the freeze, which
        centres the error at every code. Crep differs from C for another reason (R2).
-     - Trim bench at tt (code 16, half high). Slow and fast pending.
+     - Trim bench at tt (code 25, half high), slow (code 36) and fast (code 22).
    * - R8
      - The trim range ignored the 1 pF node load. At wcs, 70 C and ibias 0.9 the code pinned at
        63 and f0 fell to 938 Hz.
      - Breaks f0 at a crossing
      - The DAC unit is set by the finger count of the DAC reference diode so that tt trims near
        code 23. Benches that run at a fixed code take it from one include file
-       (benches/fixed_code.inc). The include holds 23, while the trim bench at tt now finds
-       16 (R12).
+       (benches/fixed_code.inc), which holds 25, the code that the trim bench finds at tt.
      - Crossing runs, pending.
    * - R9
      - From a cold start V2 can settle near 17 mV, because the positive mirror cannot overpower
@@ -119,15 +121,15 @@ has not been made.
        reached only 1.50 times nominal.
      - Costs range
      - The unit is set by finger count on the DAC reference rather than by a current value.
-       With Crep at 8.9 pF the trim at tt settles 7 codes below the planned centre, so less
-       range is left at the low end.
-     - Trim bench at tt (code 16). open_loop pending.
+       The trim at tt settles at code 25, slow at 36 and fast at 22.
+     - Trim bench at tt, slow and fast. open_loop at both ends of the temperature range.
    * - R13
      - CPU time was undercounted. CI holds about 25 whole-circuit trims of 13 to 17 ms each.
      - Costs CI time
-     - Reset is released at 1 ms and run A stops at 13 ms. One whole-circuit trim at tt takes
-       about 90 s of transient plus two filter runs of about 15 s each.
-     - Timing of a slow-corner trim and the CI run time, pending.
+     - Reset is released at 1 ms and run A stops at 13 ms. One whole-circuit trim takes about
+       90 s of transient plus two filter runs of about 15 s each.
+     - One slow-corner trim run took 113 s of wall time on one thread; the CI run time is in the
+       README.
 
 Second review
 -------------
@@ -146,8 +148,9 @@ A second review of the plan worked three further cases through it, numbered 1 to
      - A full-scale input (1 uA peak at 700 Hz, Q = 1, low-pass gain 1.155) drives I2 below zero
        and V2 collapses. Precharge acts only in reset, so the filter could stay silent until the
        next reset.
-     - The sink cap and the rescue cascodes let a collapsed state recover. A DC operating-point
-       search no longer finds the latched state that it found before.
+     - The sink cap and the rescue cascodes let a collapsed state recover in the circuit. A plain
+       DC operating-point search in ngspice can still fail, so the benches take the operating
+       point after a 10 ms pseudo-transient and check both expander bias currents.
      - Recovery test after a 1 uA peak at 700 Hz with precharge low, at every corner, pending.
    * - 2
      - With the code frozen, f0 = Itun/(2 pi n UT C) falls as 1/T. A trim at 27 C followed by

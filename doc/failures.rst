@@ -38,8 +38,7 @@ vlg moving with the signal
   vlg moved 4.6 uV per nA of signal current. Through vdum the movement reached the core and mixed
   the two outputs, so the band-pass peak sat at 1169 Hz against a low-pass -90 degree point at
   985 Hz, and the low-pass response flattened near 10 kHz. vlg is now driven by a flipped follower
-  cascoded on both sides, which moves it by 0.08 uV per nA, and the split fell to 2.7 %. The
-  trim bench at tt now gives 1010 Hz and 982 Hz.
+  cascoded on both sides, which moves it by 0.08 uV per nA, and the split fell to 2.7 %.
 
 Target units on the DAC line
   The 270 current units of the target shared the vbpd gate line with the DAC. With the target
@@ -52,9 +51,32 @@ Core and replica
 
 Starved source-driver loop
   The follower from d to the sink gate was too weak, so d could not fall far enough to turn the
-  sink off. A vbnl unit was added as the follower load. The sink was later made a 0.3u/30u device
-  (three 0.3u/10u segments) that needs about 0.3 V of gate drive, which lifts d close to the
-  drain level of the other terms of its group.
+  sink off. A vbnl unit was added as the follower load, and the sink became a 0.3u/30u device that
+  needs about 0.3 V of gate drive. At the fast corner d still sat at 0.41 V, which left the
+  reference device 3.3 UT of drain voltage while the other terms of its group were saturated, so
+  they carried up to 26 % more than Itun. Two followers in series then lifted d to 1.03 V at the
+  slow corner, which pushed the reference feed into triode. The follower is now one 0.15u/20u
+  device in moderate inversion, and d sits at 0.53 V (fast), 0.66 V (tt) and 0.80 V (slow).
+
+Constant term of node 1
+  The -1 term of node 1 was an nMOS copy of the DAC master while the references are pMOS copies,
+  and at the slow corner it carried 9 % more than Itun. Since V1 rests where the terms of node 2
+  balance, that excess pulled V2 down and left the low-pass expander at 0.77 uA against 0.9 uA.
+  The term is now a 1:1 nMOS mirror of a fourth pMOS copy. Its first diode, 3u/30u, sat at 52 mV
+  (1.75 UT) at the fast corner and gave 24 % too much, so the mirror is now built of 1u/60u
+  devices.
+
+Replica switches at the slow corner
+  At the slow corner the ramp reaches 0.8 V, where an nMOS switch driven from 1.1 V stops
+  conducting, so irep stalled and the trim ran to code 63. The replica and precharge switches are
+  now transmission gates.
+
+Leakage out of Crep at the fast corner
+  With the steering middle node parked near ground, the off switch leaked about 0.45 nA out of Crep
+  at ff and 70 C. The dump node now sits about 0.3 V up. The gate of the replica follower (240 um2
+  of thin oxide) still draws about 0.26 nA at 0.59 V at ff and 70 C, and the ramp at that corner
+  rises as if irep were 2.65 nA while the core references carry 3.49 nA, so the fast corner trims
+  32 % high. This failure is open.
 
 Slow replica reset
   The replica could not be reset to the low target level within half a clock period, because the
@@ -70,13 +92,13 @@ Latched operating point
   10 ms pseudo-transient (optran) and reject the run unless both expander bias currents are
   within 10 % of their bias.
 
-Trim 11 % fast
+Trim fast at tt
   With Crep equal to C the whole-circuit trim at tt came out 11 % fast (band-pass peak 1169 Hz,
-  low-pass -90 degree point 1138 Hz at the trimmed code). At rest the core term currents sit up to
-  10 % above Itun, because their cascode drains sit at different levels, but the cause of the error
-  is not settled. Crep was reduced to 8.9 pF as a first-cut correction, and the trim bench at tt
-  now gives 1010 Hz and 982 Hz with q_bp 0.96. The correction holds only as far as the error is
-  the same at every corner, which the slow and fast runs have not shown yet.
+  low-pass -90 degree point 1138 Hz at the trimmed code), and 8 % fast after the fixes above. The
+  cause is not settled. Crep is 9.24 pF as a first-cut correction, and the trim bench at tt gives
+  a band-pass peak of 1008.5 Hz and a low-pass -90 degree point of 980.0 Hz with q_bp 0.988
+  (`signoff sim signoff/gatlog.toml trim --corner tt --samples 0`). The correction does not carry
+  to the other corners: slow gives 945 Hz and fast 1468 Hz in the same bench.
 
 ORA
 ---

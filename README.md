@@ -33,13 +33,18 @@ passives and ibias ×0.9; ff 1.3 V 70 C with bcs passives and ibias ×1.1).
 
 | Figure | tt | slow | fast | Limit | Run |
 |---|---|---|---|---|---|
-| f0 after trim, worse of band-pass peak and low-pass −90° (Hz) | 980.5 | see below | see below | 950 to 1050 | `signoff sim signoff/gatlog.toml trim --corner CORNER --samples 0` |
-| band-pass peak / low-pass −90° (Hz) | 1009.9 / 980.5 | | | | same |
-| q_bp | 0.973 | | | | same |
-| trim code | 25 | | | | same |
-| clock cycles from reset release to frozen code | 14.489 | | | at most 16 | same |
-| supply current during and after the trim (uA) | 7.29 | | | at most 20 | same |
+| f0 after trim, worse of band-pass peak and low-pass −90° (Hz) | 980.0 | 945.2 | 1468.2 | 950 to 1050 | `signoff sim signoff/gatlog.toml trim --corner CORNER --samples 0` |
+| band-pass peak / low-pass −90° (Hz) | 1008.5 / 980.0 | 970.5 / 945.2 | 1468.2 / 1409.2 | | same |
+| q_bp | 0.988 | 1.001 | 0.989 | | same |
+| trim code | 25 | 36 | 22 | | same |
+| f0 at the fixed code 25, before trim (Hz) | 980.0 | 811.0 | 1518.5 | reported | same, run C |
+| clock cycles from reset release to frozen code | 14.489 | 14.489 | 14.489 | at most 16 | same |
+| supply current during and after the trim (uA) | 7.55 | 6.69 | 8.57 | at most 20 at tt | same |
 | comparator offset sigma, 300 samples (mV) | 0.346 | | | reported | `signoff sim signoff/gatlog.toml comparator --corner tt --samples 300` |
+
+f0 is met at tt only. At slow the low-pass −90° point sits 0.5 % under the limit. At fast the
+replica loses about 0.8 nA to leakage (the thin-oxide gate of its follower among it), so the trim sets
+Itun 32 % high; the notes on design failures give the details.
 
 The rows that are not met, with their figures and reasons, are listed in signoff/pending, which
 `make test` prints.

@@ -216,11 +216,11 @@ def main():
                 continue
             figures[f"pm_deg_{loop}_{level}"] = margin["pm_deg"]
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    for name, figure in figures.items():
+        print(f"{name} = {figure:.6g}")
     if failures:
         raise BenchError("no phase margin for " + "; ".join(failures))
-    least = min(value for name, value in figures.items() if name.startswith("pm_deg_"))
+    least = min(figure for name, figure in figures.items() if name.startswith("pm_deg_"))
     print(f"pm_deg = {least:.4f}")
 
 

@@ -66,7 +66,7 @@ xle1 e1 vbnl vss vss sg13_lv_nmos w=4u l=8u ; 50 nA
 xsd1 s1 e1 sa1 vss sg13_lv_nmos w=0.3u l=10u ; sinks the group current; 0.3u/30u needs about 0.3 V, which lifts d1
 xsd1b sa1 e1 sb1 vss sg13_lv_nmos w=0.3u l=10u ; to the drain level of the other terms
 xsd1c sb1 e1 sl1 vss sg13_lv_nmos w=0.3u l=10u
-xsl1 sl1 vbnl vss vss sg13_lv_nmos w=4u l=8u ; caps the group at one vbnl unit, so a collapsed state recovers
+xsl1 sl1 vbnl vss vss sg13_lv_nmos w=12u l=8u ng=3 ; caps the group at three vbnl units, 60 times Itun: enough for a 0.05 uA trough, and a collapsed state recovers
 xcd1 d1 vss cap_cmim w=7u l=7u ; 75 fF, dominant pole of the driver loop
 xfd2 vdd d2 h2 vss sg13_lv_nmos w=0.15u l=10u
 xfh2 h2 d2 e2 vss sg13_lv_nmos w=0.15u l=10u
@@ -74,7 +74,7 @@ xle2 e2 vbnl vss vss sg13_lv_nmos w=4u l=8u
 xsd2 s2 e2 sa2 vss sg13_lv_nmos w=0.3u l=10u
 xsd2b sa2 e2 sb2 vss sg13_lv_nmos w=0.3u l=10u
 xsd2c sb2 e2 sl2 vss sg13_lv_nmos w=0.3u l=10u
-xsl2 sl2 vbnl vss vss sg13_lv_nmos w=4u l=8u
+xsl2 sl2 vbnl vss vss sg13_lv_nmos w=12u l=8u ng=3
 xcd2 d2 vss cap_cmim w=7u l=7u
 
 * tuning: idac into the nMOS master, 1/16 copies

@@ -4,7 +4,7 @@ gatlog startup: supply ramp from zero with every capacitor discharged, settling 
 .include "$ROOT/benches/fixed_code.inc"
 
 .param release = 1m
-.param edge = 1u
+.param edge = 20n
 .param ramp = 10u
 
 xdut vdd 0 ibias in bp lp code5 code4 code3 code2 code1 code0 half integrate ramp_reset trim_en precharge cmp gatlog

@@ -60,7 +60,7 @@ netlists of commit b6ae319. Both expander biases were 1.037 uA and 0.970 uA, the
 of the start-up transient.
 
 The figure misses the 55 dB limit by 8.1 dB and the bound of the count by 3.4 dB. This is the first
-of three recorded attempts (doc/attempts/dr_attempt_1.rst). The limit stays at 55 dB, and further
+of three recorded attempts (Dynamic range, attempt 1). The limit stays at 55 dB, and further
 attempts go to the topology.
 
 Origin of the noise

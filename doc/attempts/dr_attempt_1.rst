@@ -25,13 +25,13 @@ noise_rms      3.20 nA
 The figure is from the schematic, by ``signoff sim signoff/gatlog.toml noise --corner tt
 --samples 0`` at commit b6ae319 (fixed code 25), with expander biases of 1.037 uA and 0.970 uA.
 Earlier runs of the same bench on the schematic gave 46.91 dB on the first-cut core (commit fb362d8,
-fixed code 23) and 46.86 dB at commit d93d13b.
+fixed code 23).
 
 Analysis
 --------
 
 The noise count of the core as built is K = 20.1, a bound of 50.3 dB by
-DR = 63.3 dB − 10·log10(K) (doc/dynamic_range.rst). The kit's pMOS model gives about 1.9 times 2qI
+DR = 63.3 dB − 10·log10(K) (Dynamic range, section Noise count of the core). The kit's pMOS model gives about 1.9 times 2qI
 in weak inversion, which raises the count to about 29 (48.7 dB). The bias lines add 41 % of the
 output noise power, mostly flicker of the vbp diode, and the v2f follower adds 4 % unfiltered. With
 eight exponential devices as the least count, the architecture is bound to 54.2 dB, so the limit

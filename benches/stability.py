@@ -2,13 +2,13 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 import measure  # noqa: E402
+from ngrun import BenchError, ngspice, value  # noqa: E402
 
 # input DC on top of the internal class-A bias, in units of ibias: 0.05 and 2 times the bias in the compressor
 LEVELS = {"low": -0.95, "high": 1.0}
@@ -28,10 +28,6 @@ DUT = ("xdut vdd 0 ibias in bp lp code5 code4 code3 code2 code1 code0 half integ
        "trim_en precharge cmp vin_drive vin_load e1 e1_load e2 e2_load gatlog_probe")
 
 PROBES = ("@n.xdut.xexbp.xm2.nsg13_lv_nmos[ids]", "@n.xdut.xexlp.xm2.nsg13_lv_nmos[ids]")
-
-
-class BenchError(Exception):
-    pass
 
 
 def subcircuit(text, name):
@@ -155,28 +151,6 @@ wrdata stability_{level}.txt {columns}
 .endc
 .end
 """
-
-
-def ngspice(text, name, folder):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    bad = [line for line in log.splitlines()
-           if re.search(r"^\s*(Error|error:)|Timestep too small|simulation\(s\) aborted|no such vector", line)]
-    if done.returncode or bad:
-        raise BenchError(f"run {name} failed: {(bad or ['exit code %d' % done.returncode])[0].strip()}")
-    if "Transient op started" in log and "Transient op finished successfully" not in log:
-        raise BenchError(f"run {name}: ngspice found no operating point")
-    return log
-
-
-def value(log, name):
-    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", log)
-    if not found:
-        raise BenchError(f"no value {name} in the log")
-    return float(found[-1])
 
 
 def bias_check(level, log):

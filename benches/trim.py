@@ -2,7 +2,6 @@
 
 import os
 import re
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
@@ -10,6 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 import measure  # noqa: E402
+from ngrun import BenchError, ngspice, value  # noqa: E402
 
 PERIOD = 1 / 1.511e3
 RELEASE = 1e-3
@@ -39,29 +39,6 @@ vlp lp 0 0.6
 """
 
 PROBES = ("@n.xdut.xexbp.xm2.nsg13_lv_nmos[ids]", "@n.xdut.xexlp.xm2.nsg13_lv_nmos[ids]")
-
-
-class BenchError(Exception):
-    pass
-
-
-def ngspice(deck, name, folder):
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    bad = [line for line in log.splitlines() if re.search(r"^\s*(Error|error:)|Timestep too small|simulation\(s\) aborted", line)]
-    if done.returncode or bad:
-        raise BenchError(f"run {name} failed: {(bad or ['exit code %d' % done.returncode])[0].strip()}")
-    return log
-
-
-def value(log, name):
-    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", log)
-    if not found:
-        raise BenchError(f"no value {name} in the log")
-    return float(found[-1])
 
 
 def header():
@@ -130,8 +107,6 @@ wrdata {name}.txt i(vbp) i(vlp)
 
 def filter_run(name, code, half, folder):
     log = ngspice(static_deck(name, code, half), name, folder)
-    if "Transient op started" in log and "Transient op finished successfully" not in log:
-        raise BenchError(f"run {name}: ngspice found no operating point")
     bias_check(name, log)
     table = measure.read_wrdata(str(folder / f"{name}.txt"))
     return log, measure.measure_ac(table, "i(vbp)", "i(vlp)")

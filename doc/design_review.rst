@@ -34,12 +34,12 @@ has not been made.
        acts as -Cm. Large mirrors move the band-pass peak to 1348 Hz or oscillate.
      - Breaks f0
      - Positive terms go through cascoded pMOS mirrors of 3u/8u, which keep the mirror node
-       small. Cm is not copied into the replica balance. Crep is 9.24 pF, below C, because the
+       small. Cm is not copied into the replica balance. Crep is 9.41 pF, below C, because the
        whole-circuit trim at tt came out 8 % fast with Crep equal to C. The cause of that error
        is open (Design failures, section Trim fast at tt).
-     - Trim bench (``signoff sim signoff/gatlog.toml trim --corner CORNER --samples 0``): at tt a
-       band-pass peak of 1008.5 Hz, a low-pass -90 degree point of 980.0 Hz and q_bp 0.988; at
-       slow 970 Hz and 945 Hz; at fast 1468 Hz and 1409 Hz. Slow and fast are listed as unmet.
+     - Trim bench in the whole sign-off run: at tt a band-pass peak of 1026.2 Hz, a low-pass
+       -90 degree point of 997.1 Hz and q_bp 0.986; at slow 998.3 Hz and 972.2 Hz; at fast
+       1489.0 Hz and 1429.5 Hz, listed as unmet.
    * - R3
      - A target pair at IC 0.1 adds a moderate-inversion term (+2.3 to +2.9 % on f0), and equal
        source levels do not give an equal slope factor (+0.4 to +0.9 %).
@@ -59,7 +59,7 @@ has not been made.
        follower-driven yet. At the fast corner the gate of the replica follower still draws about
        0.26 nA, and the ramp rises as if irep were 2.65 nA against 3.49 nA in the core, so the
        fast corner trims 32 % high.
-     - Trim bench at fast (1468 Hz, unmet). f0_mismatch pending.
+     - Trim bench at fast (1489 Hz, unmet) and f0_mismatch, both listed as unmet.
    * - R5
      - The kit draws a 4 nm width error for every instance. A 0.3 um wide copy has 1.35 % current
        error and moves f0 by 1.67 %.
@@ -68,7 +68,7 @@ has not been made.
        copies 10 x 3u/10u, followers 8 x 3u/10u). Ratios are set by finger count at equal W and
        L, because in this kit a 4u/16u copy of a 4u/4u diode carried 7 times less current than
        its W/L ratio gives.
-     - f0_mismatch, pending.
+     - f0_mismatch, run and listed as unmet (fast samples; two slow samples low).
    * - R6
      - The f0 budget was worked at 27 C. At 0 C the target is 119 mV and three sigma plus the
        systematic terms reached 5.2 %.
@@ -76,14 +76,14 @@ has not been made.
      - The budget is worked at 0 C (gatlog architecture, section Budgets). The core pair devices
        are built at 200 um2 each, below the 300 um2 of that budget, and the comparator input
        devices at 120 um2.
-     - f0 at the slow corner and f0_mismatch, pending.
+     - f0 at the slow corner (972.2 Hz, met) and f0_mismatch (listed as unmet).
    * - R7
      - Centring the quantisation with a slightly larger Crep works only near the nominal code,
        because the LSB is 0.97 to 2.5 % of Itun across the range.
      - Costs margin
      - A half-unit DAC cell (two unit devices in series) is switched on after the freeze, which
        centres the error at every code. Crep differs from C for another reason (R2).
-     - Trim bench at tt (code 25, half high), slow (code 36) and fast (code 22).
+     - Trim bench at tt (code 25, half high), slow (code 37) and fast (code 22).
    * - R8
      - The trim range ignored the 1 pF node load. At wcs, 70 C and ibias 0.9 the code pinned at
        63 and f0 fell to 938 Hz.
@@ -102,34 +102,34 @@ has not been made.
        changes the operating point landed with V2 near 0.08 V and the low-pass expander at
        0.07 nA.
      - Trim bench at tt, whose runs A, B and C fail unless both expander currents are within
-       10 % of their bias (met). Startup bench pending.
+       10 % of their bias (met). Startup bench from 0 V at every corner (met, 2.1 to 2.9 ms).
    * - R10
      - A 1 MOhm and 1 uF input network settles in about 4 s, and a 500 nA peak clips for 95 ms.
      - Breaks start-up and THD
      - Every bench drives ``in`` as a Norton source, a current source with 1 GOhm and 2 pF in
        shunt.
-     - Trim bench (met). THD and startup benches pending.
+     - Trim, thd and startup benches (Norton input at every corner).
    * - R11
      - The DR of a class-A gate-driven biquad at Q = 1 with 10 pF is 54.2 dB with only the
        exponential devices noisy, and about 51 dB with real mirrors and copies.
      - Binding row not expected to be met
      - None in the circuit. The limit is kept, and attempts to reach it go to the topology. The
        analysis and the first recorded attempt are kept in Dynamic range.
-     - Noise bench, pending.
+     - Noise bench: 46.9 dB at tt (unmet, first recorded attempt).
    * - R12
      - A DAC unit of 0.5 nA is not 16 core LSBs. Code 27 ran 2.2 % below nominal and code 63
        reached only 1.50 times nominal.
      - Costs range
      - The unit is set by finger count on the DAC reference rather than by a current value.
-       The trim at tt settles at code 25, slow at 36 and fast at 22.
+       The trim at tt settles at code 25, slow at 37 and fast at 22.
      - Trim bench at tt, slow and fast. open_loop at both ends of the temperature range.
    * - R13
      - CPU time was undercounted. CI holds about 25 whole-circuit trims of 13 to 17 ms each.
      - Costs CI time
      - Reset is released at 1 ms and run A stops at 13 ms. One whole-circuit trim takes about
        90 s of transient plus two filter runs of about 15 s each.
-     - One slow-corner trim run took 113 s of wall time on one thread; the CI run time is in the
-       README.
+     - One slow-corner trim run took 138 s of wall time on one thread; the whole CI run took
+       414 s on 8 cores.
 
 Second review
 -------------
@@ -164,4 +164,4 @@ A second review of the plan worked three further cases through it, numbered 1 to
      - Run A fails unless both expander bias currents are right at its end, after the logic has
        released the core from precharge. Runs B and C check the same currents. The startup
        bench holds precharge through the supply ramp and times settling from its release.
-     - Trim bench at tt (met). Startup bench, no run recorded.
+     - Trim bench at every corner and startup bench (2.6 ms at tt, 1.6 ms after the release).

@@ -95,10 +95,17 @@ Latched operating point
 Trim fast at tt
   With Crep equal to C the whole-circuit trim at tt came out 11 % fast (band-pass peak 1169 Hz,
   low-pass -90 degree point 1138 Hz at the trimmed code), and 8 % fast after the fixes above. The
-  cause is not settled. Crep is 9.24 pF as a first-cut correction, and the trim bench at tt gives
-  a band-pass peak of 1008.5 Hz and a low-pass -90 degree point of 980.0 Hz with q_bp 0.988
-  (`signoff sim signoff/gatlog.toml trim --corner tt --samples 0`). The correction does not carry
-  to the other corners: slow gives 945 Hz and fast 1468 Hz in the same bench.
+  cause is not settled. Crep is 9.41 pF as a first-cut correction, and the whole run of the sign-off
+  configuration gives at tt a band-pass peak of 1026.2 Hz and a low-pass -90 degree point of
+  997.1 Hz with q_bp 0.986, and at slow 998.3 Hz and 972.2 Hz. The correction does not carry to
+  the fast corner, which trims to 1489 Hz (section Leakage out of Crep at the fast corner).
+
+Transient steps at the slow corner
+  A 1 us or 10 us precharge release edge stopped the transient at the slow corner with a timestep
+  too small at node ibias, while 10 ns and 100 us edges ran. The benches now release precharge with
+  a 20 ns edge through 1 kOhm, as a logic cell would, and the configuration sets rshunt to 1 TOhm
+  (1 pA at 1 V, against nA currents). Two of the six slow mismatch samples of the trim still stop
+  with a timestep too small during run A.
 
 ORA
 ---

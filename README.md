@@ -27,27 +27,34 @@ transistor level between the logic and the analog pins.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) and names the run that made it.
+Every figure below comes from the schematic (no block is drawn yet) and was made by the whole
+`signoff run signoff/gatlog.toml` in a clean clone (`bash .ci/run`), which ended SIGNOFF OPEN. The
+same benches run one at a time with `signoff sim signoff/gatlog.toml BENCH --corner CORNER --samples 0`.
 "tt", "slow" and "fast" are the corners of the specification (tt 1.2 V 27 C; ss 1.1 V 0 C with wcs
 passives and ibias ×0.9; ff 1.3 V 70 C with bcs passives and ibias ×1.1).
 
-| Figure | tt | slow | fast | Limit | Run |
+| Figure | Bench | tt | slow | fast | Limit |
 |---|---|---|---|---|---|
-| f0 after trim, worse of band-pass peak and low-pass −90° (Hz) | 980.0 | 945.2 | 1468.2 | 950 to 1050 | `signoff sim signoff/gatlog.toml trim --corner CORNER --samples 0` |
-| band-pass peak / low-pass −90° (Hz) | 1008.5 / 980.0 | 970.5 / 945.2 | 1468.2 / 1409.2 | | same |
-| q_bp | 0.988 | 1.001 | 0.989 | | same |
-| trim code | 25 | 36 | 22 | | same |
-| f0 at the fixed code 25, before trim (Hz) | 980.0 | 811.0 | 1518.5 | reported | same, run C |
-| clock cycles from reset release to frozen code | 14.489 | 14.489 | 14.489 | at most 16 | same |
-| supply current during and after the trim (uA) | 7.55 | 6.69 | 8.57 | at most 20 at tt | same |
-| comparator offset sigma, 300 samples (mV) | 0.346 | | | reported | `signoff sim signoff/gatlog.toml comparator --corner tt --samples 300` |
+| f0 after trim, worse of band-pass peak and low-pass −90° (Hz) | trim | 1026.2 | 972.2 | 1489.0 | 950 to 1050 |
+| band-pass peak / low-pass −90° (Hz) | trim | 1026.2 / 997.1 | 998.3 / 972.2 | 1489.0 / 1429.5 | |
+| q_bp | trim | 0.986 | 1.000 | 0.993 | |
+| trim code | trim | 25 | 37 | 22 | |
+| f0 at the fixed code 25 before trim (Hz) | trim, run C | 1026.2 | 825.3 | 1539.5 | reported |
+| clock cycles from reset release to frozen code | trim | 14.489 | 14.489 | 14.489 | at most 16 |
+| supply current during and after the trim (uA) | trim | 7.55 | 6.69 | 8.57 | at most 20 at tt |
+| f0 at the fixed code, 0 C / 70 C (Hz) | open_loop | 1093.7 / 1048.0 | 825.3 / 740.0 | 1379.6 / 1539.5 | reported |
+| THD, 500 nA peak at 200 Hz, low-pass (%) | thd | 0.36 | 0.38 | 1.44 | at most 1 |
+| dynamic range, 100 Hz to 10 kHz, .noise estimate (dB) | noise | 46.9 | | | at least 55 at tt |
+| least phase margin, compressor and source-driver loops (deg) | stability | 32.2 | no figure | 71.3 | at least 45 |
+| settling after the supply ramp from 0 V (ms) | startup | 2.61 | 2.87 | 2.12 | at most 5 |
+| comparator offset sigma, 20 samples (mV) | comparator | 0.280 | | | reported |
 
-f0 is met at tt only. At slow the low-pass −90° point sits 0.5 % under the limit. At fast the
-replica loses about 0.8 nA to leakage (the thin-oxide gate of its follower among it), so the trim sets
-Itun 32 % high; the notes on design failures give the details.
-
-The rows that are not met, with their figures and reasons, are listed in signoff/pending, which
-`make test` prints.
+The tt trim is met; f0 is also met at slow. The misses, with their causes, are listed in
+signoff/pending, which `make test` prints: f0 at fast (the replica loses about 0.8 nA to leakage at
+ff and 70 C, so the trim sets Itun 32 % high), THD at fast, the dynamic range (below the bound of
+this architecture), the compressor loop's phase margin at 2 uA and the node-2 source driver at
+0.05 uA at slow. Crep is 9.41 pF, an empirical correction of a systematic 8 % error at tt whose
+cause is still open.
 
 ## Sign-off
 
@@ -67,9 +74,9 @@ commands do all set-up:
 
 `.ci/run` checks the tools, installs numpy if it is missing, and runs `make test`.
 
-Run times on this machine (8 cores): one whole-circuit trim run at the slow corner took 123 s of wall time
-on one thread (`signoff sim signoff/gatlog.toml trim --corner slow --samples 0`). The time of a whole
-`make test` is given under CI below.
+Run times on this machine (8 cores): one whole-circuit trim run at the slow corner took 138 s of wall
+time on one thread (`signoff sim signoff/gatlog.toml trim --corner slow --samples 0`), and the whole
+`bash .ci/run` (`make test` with the whole `signoff run`) took 414 s.
 
 ## Layout of the project
 
@@ -78,7 +85,7 @@ on one thread (`signoff sim signoff/gatlog.toml trim --corner slow --samples 0`)
 | circuits/ | one subcircuit a block, and the top level gatlog.spice |
 | rtl/ | the trim logic and its d_cosim wrapper |
 | benches/ | ngspice decks and command benches; fixed_code.inc holds the tt trim code |
-| scripts/ | measure.py, the measurement code that benches use |
+| scripts/ | measure.py, the measurement code that benches use, and ngrun.py, which runs ngspice for the command benches |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests of measure.py and the trim-logic tests |
 | doc/ | design review, failure notes, dynamic range and the recorded attempts |

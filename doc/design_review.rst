@@ -1,12 +1,10 @@
 Design review
 =============
 
-The plan (gatlog architecture) was reviewed before design work by reviewers who had no part in it.
-They worked concrete cases through it at the worst corner and reported each fault with its failing
-case. The findings R1 to R13 are set out in Design review of the gatlog plan, and the plan was
-changed to fix them. The table below keeps each finding with the fix as built in the circuits and
-the test or run that covers it. Simulation figures are from the schematic. A run marked pending
-has not been made.
+The findings R1 to R13 on the plan (gatlog architecture) are set out in Design review of the gatlog
+plan, which changed the plan to fix them. The table below keeps each finding with the fix as built in
+the circuits and the test or run that covers it. Simulation figures are from the schematic. A run
+marked pending has not been made.
 
 .. list-table:: Findings on the plan
    :header-rows: 1
@@ -134,7 +132,7 @@ has not been made.
 Second review
 -------------
 
-A second review of the plan worked three further cases through it, numbered 1 to 3 below.
+Three further cases on the plan, numbered 1 to 3, were taken with this first cut.
 
 .. list-table:: Cases of the second review
    :header-rows: 1

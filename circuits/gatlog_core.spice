@@ -118,8 +118,8 @@ xpb vcp vcp vdd vdd sg13_lv_pmos w=1u l=20u ; strong inversion, vcp about 0.4 V 
 xnb vcp vbnl vss vss sg13_lv_nmos w=4u l=8u ; 50 nA
 
 * replica capacitor and its follower
-xcra ramp vss cap_cmim w=56u l=56u ; 9.41 pF in all: the whole-circuit trim at tt came out 8 % fast with
-xcrb ramp vss cap_cmim w=56u l=56u ; Crep equal to C, a systematic error whose cause is still open
+xcra ramp vss cap_cmim w=57.7u l=57.7u ; Crep equal to C, two plates as on the state nodes
+xcrb ramp vss cap_cmim w=57.7u l=57.7u
 xfra vdd ramp fra vss sg13_lv_nmos w=3u l=10u
 xfrb fra ramp frb vss sg13_lv_nmos w=3u l=10u
 xfrc frb ramp frc vss sg13_lv_nmos w=3u l=10u

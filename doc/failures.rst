@@ -93,12 +93,13 @@ Latched operating point
   within 10 % of their bias.
 
 Trim fast at tt
-  With Crep equal to C the whole-circuit trim at tt came out 11 % fast (band-pass peak 1169 Hz,
-  low-pass -90 degree point 1138 Hz at the trimmed code), and 8 % fast after the fixes above. The
-  cause is not settled. Crep is 9.41 pF as a first-cut correction, and the whole run of the sign-off
-  configuration gives at tt a band-pass peak of 1026.2 Hz and a low-pass -90 degree point of
-  997.1 Hz with q_bp 0.986, and at slow 998.3 Hz and 972.2 Hz. The correction does not carry to
-  the fast corner, which trims to 1489 Hz (section Leakage out of Crep at the fast corner).
+  With Crep equal to C the whole-circuit trim at tt first came out 11 % fast, and 8 % fast after
+  the fixes above, so Crep was cut to 9.41 pF as a stopgap. The DC operating-point table then
+  showed the cause: the high side of the target pair was a plain diode, whose drain sat at its own
+  VGS, 84 mV (3.3 UT) at tt and 23 mV (0.8 UT) at the fast corner. Short of saturation it carried
+  less than its exponential law, so vhi rose and the target difference came out too large. The
+  high side now has a follower like the low side, its drain sits at 254 mV at the fast corner,
+  and Crep equals C again.
 
 Transient steps at the slow corner
   A 1 us or 10 us precharge release edge stopped the transient at the slow corner with a timestep

@@ -25,26 +25,31 @@ marked pending has not been made.
        its node across the follower shift plus the reference VGS, about 0.3 V at tt. Compressor,
        dummy and expanders have their sources on vlg, and the ORA common-gate input is biased
        from vlg.
-     - Trim bench at tt (met). The DC operating-point table of the core at slow and fast is
-       pending.
+     - dc_table bench, with the project's own row exponential_saturation (5 UT or more for every
+       exponential device): the core pairs keep 228 mV at tt and 161 mV (5.5 UT) at fast; the row
+       is met at tt and slow and missed at fast, where the vlg-sourced devices and the low target
+       device sit at 83 to 107 mV.
    * - R2
      - The mirror of a positive term puts its node capacitance Cm in the signal path, where it
        acts as -Cm. Large mirrors move the band-pass peak to 1348 Hz or oscillate.
      - Breaks f0
      - Positive terms go through cascoded pMOS mirrors of 3u/8u, which keep the mirror node
-       small. Cm is not copied into the replica balance. Crep is 9.41 pF, below C, because the
-       whole-circuit trim at tt came out 8 % fast with Crep equal to C. The cause of that error
-       is open (Design failures, section Trim fast at tt).
-     - Trim bench in the whole sign-off run: at tt a band-pass peak of 1026.2 Hz, a low-pass
-       -90 degree point of 997.1 Hz and q_bp 0.986; at slow 998.3 Hz and 972.2 Hz; at fast
-       1489.0 Hz and 1429.5 Hz, listed as unmet.
+       small. Cm is not copied into the replica balance. Crep equals C. An 8 % error at tt that
+       first looked like a core effect came from the target pair (R3 and Design failures, section
+       Trim fast at tt).
+     - Trim bench in the whole sign-off run: at tt a band-pass peak of 1010.8 Hz, a low-pass
+       -90 degree point of 982.4 Hz and q_bp 0.986; at slow 972.7 Hz and 947.5 Hz; at fast
+       1339.4 Hz and 1288.0 Hz. Slow and fast are listed as unmet.
    * - R3
      - A target pair at IC 0.1 adds a moderate-inversion term (+2.3 to +2.9 % on f0), and equal
        source levels do not give an equal slope factor (+0.4 to +0.9 %).
      - Costs margin
      - The target pair is made of 8 and 64 core devices at a current ratio of 8, so its
        geometric-mean density equals the core's. Its sources sit on their own diode-held node near
-       the core source level. It has its own reference current, which trim_en switches off.
+       the core source level. Both sides drive their gates through followers matched to the state
+       followers, so neither device sits at its own VGS (as a plain diode the high side had 0.8 UT
+       of drain voltage at the fast corner). It has its own reference current, which trim_en
+       switches off.
      - Model bench block runs (target voltage against the core's n UT ln 64), pending.
    * - R4
      - The comparator gate loads Crep alone (+0.5 to +1.9 % on f0), and an off reset switch leaks
@@ -57,7 +62,7 @@ marked pending has not been made.
        follower-driven yet. At the fast corner the gate of the replica follower still draws about
        0.26 nA, and the ramp rises as if irep were 2.65 nA against 3.49 nA in the core, so the
        fast corner trims 32 % high.
-     - Trim bench at fast (1489 Hz, unmet) and f0_mismatch, both listed as unmet.
+     - Trim bench at fast (1339 Hz, unmet) and f0_mismatch, both listed as unmet.
    * - R5
      - The kit draws a 4 nm width error for every instance. A 0.3 um wide copy has 1.35 % current
        error and moves f0 by 1.67 %.
@@ -74,21 +79,22 @@ marked pending has not been made.
      - The budget is worked at 0 C (gatlog architecture, section Budgets). The core pair devices
        are built at 200 um2 each, below the 300 um2 of that budget, and the comparator input
        devices at 120 um2.
-     - f0 at the slow corner (972.2 Hz, met) and f0_mismatch (listed as unmet).
+     - f0 at the slow corner (947.5 Hz, 0.25 % under the limit) and f0_mismatch, both listed as
+       unmet.
    * - R7
      - Centring the quantisation with a slightly larger Crep works only near the nominal code,
        because the LSB is 0.97 to 2.5 % of Itun across the range.
      - Costs margin
      - A half-unit DAC cell (two unit devices in series) is switched on after the freeze, which
-       centres the error at every code. Crep differs from C for another reason (R2).
-     - Trim bench at tt (code 25, half high), slow (code 37) and fast (code 22).
+       centres the error at every code. Crep equals C.
+     - Trim bench at tt (code 24, half high), slow (code 35) and fast (code 13).
    * - R8
      - The trim range ignored the 1 pF node load. At wcs, 70 C and ibias 0.9 the code pinned at
        63 and f0 fell to 938 Hz.
      - Breaks f0 at a crossing
      - The DAC unit is set by the finger count of the DAC reference diode so that tt trims near
        code 23. Benches that run at a fixed code take it from one include file
-       (benches/fixed_code.inc), which holds 25, the code that the trim bench finds at tt.
+       (benches/fixed_code.inc), which holds 24, the code that the trim bench finds at tt.
      - Crossing runs, pending.
    * - R9
      - From a cold start V2 can settle near 17 mV, because the positive mirror cannot overpower
@@ -119,7 +125,7 @@ marked pending has not been made.
        reached only 1.50 times nominal.
      - Costs range
      - The unit is set by finger count on the DAC reference rather than by a current value.
-       The trim at tt settles at code 25, slow at 37 and fast at 22.
+       The trim at tt settles at code 24, slow at 35 and fast at 13.
      - Trim bench at tt, slow and fast. open_loop at both ends of the temperature range.
    * - R13
      - CPU time was undercounted. CI holds about 25 whole-circuit trims of 13 to 17 ms each.
@@ -127,7 +133,7 @@ marked pending has not been made.
      - Reset is released at 1 ms and run A stops at 13 ms. One whole-circuit trim takes about
        90 s of transient plus two filter runs of about 15 s each.
      - One slow-corner trim run took 138 s of wall time on one thread; the whole CI run took
-       369 s on 8 cores.
+       302 s on 8 cores.
 
 Second review
 -------------

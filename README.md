@@ -35,26 +35,26 @@ passives and ibias ×0.9; ff 1.3 V 70 C with bcs passives and ibias ×1.1).
 
 | Figure | Bench | tt | slow | fast | Limit |
 |---|---|---|---|---|---|
-| f0 after trim, worse of band-pass peak and low-pass −90° (Hz) | trim | 1026.2 | 972.2 | 1489.0 | 950 to 1050 |
-| band-pass peak / low-pass −90° (Hz) | trim | 1026.2 / 997.1 | 998.3 / 972.2 | 1489.0 / 1429.5 | |
-| q_bp | trim | 0.986 | 1.000 | 0.993 | |
-| trim code | trim | 25 | 37 | 22 | |
-| f0 at the fixed code 25 before trim (Hz) | trim, run C | 1026.2 | 825.3 | 1539.5 | reported |
+| f0 after trim, worse of band-pass peak and low-pass −90° (Hz) | trim | 982.4 | 947.5 | 1339.4 | 950 to 1050 |
+| band-pass peak / low-pass −90° (Hz) | trim | 1010.8 / 982.4 | 972.7 / 947.5 | 1339.4 / 1288.0 | |
+| q_bp | trim | 0.986 | 1.000 | 0.992 | |
+| trim code | trim | 24 | 35 | 13 | |
+| f0 at the fixed code 24 before trim (Hz) | trim, run C | 982.4 | 813.1 | 1522.7 | reported |
 | clock cycles from reset release to frozen code | trim | 14.489 | 14.489 | 14.489 | at most 16 |
-| supply current during and after the trim (uA) | trim | 7.55 | 6.69 | 8.57 | at most 20 at tt |
-| f0 at the fixed code, 0 C / 70 C (Hz) | open_loop | 1093.7 / 1048.0 | 825.3 / 740.0 | 1379.6 / 1539.5 | reported |
-| THD, 500 nA peak at 200 Hz, low-pass (%) | thd | 0.36 | 0.38 | 1.44 | at most 1 |
+| supply current during and after the trim (uA) | trim | 7.60 | 6.75 | 8.66 | at most 20 at tt |
+| f0 at the fixed code, 0 C / 70 C (Hz) | open_loop | 1077.1 / 1034.9 | 813.1 / 729.6 | 1358.9 / 1522.7 | reported |
+| THD, 500 nA peak at 200 Hz, low-pass (%) | thd | 0.36 | 0.37 | 1.44 | at most 1 |
 | dynamic range, 100 Hz to 10 kHz, .noise estimate (dB) | noise | 46.9 | | | at least 55 at tt |
-| least phase margin, compressor and source-driver loops (deg) | stability | 32.2 | no figure | 71.3 | at least 45 |
-| settling after the supply ramp from 0 V (ms) | startup | 2.61 | 2.87 | 2.12 | at most 5 |
+| least phase margin, compressor and source-driver loops (deg) | stability | 32.2 | no figure | 71.4 | at least 45 |
+| settling after the supply ramp from 0 V (ms) | startup | 2.63 | 2.90 | 2.13 | at most 5 |
+| least drain voltage of the exponential devices (UT) | dc_table | 5.94 | 9.02 | 2.82 | at least 5 (own row) |
 | comparator offset sigma, 20 samples (mV) | comparator | 0.280 | | | reported |
 
-The tt trim is met; f0 is also met at slow. The misses, with their causes, are listed in
-signoff/pending, which `make test` prints: f0 at fast (the replica loses about 0.8 nA to leakage at
-ff and 70 C, so the trim sets Itun 32 % high), THD at fast, the dynamic range (below the bound of
-this architecture), the compressor loop's phase margin at 2 uA and the node-2 source driver at
-0.05 uA at slow. Crep is 9.41 pF, an empirical correction of a systematic 8 % error at tt whose
-cause is still open.
+The tt trim is met. At slow the low-pass −90° point sits 0.25 % under the limit. The misses, with
+their causes, are listed in signoff/pending, which `make test` prints: f0 at slow and fast, the
+mismatch samples, THD at fast, the dynamic range (below the bound of this architecture), the
+compressor loop's phase margin at 2 uA, the node-2 source driver at 0.05 uA at slow, and the drain
+voltage of the vlg-sourced devices at fast.
 
 ## Sign-off
 
@@ -76,7 +76,7 @@ commands do all set-up:
 
 Run times on this machine (8 cores): one whole-circuit trim run at the slow corner took 138 s of wall
 time on one thread (`signoff sim signoff/gatlog.toml trim --corner slow --samples 0`), and the whole
-`bash .ci/run` (`make test` with the whole `signoff run`) took 369 s and 414 s in two runs.
+`bash .ci/run` (`make test` with the whole `signoff run`) took 302 s in the last run.
 
 ## Layout of the project
 

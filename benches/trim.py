@@ -112,9 +112,18 @@ def filter_run(name, code, half, folder):
     return log, measure.measure_ac(table, "i(vbp)", "i(vlp)")
 
 
-def bias_check(name, log):
+def frozen_code(levels, half, vdd):
+    """The code from the final levels of code5 down to code0; every level and half must be decided, half high."""
+    if len(levels) != 6 or any(0.1 * vdd < level < 0.9 * vdd for level in levels + [half]) or half < 0.9 * vdd:
+        raise BenchError(f"run A ended with undecided code levels {levels} or half low ({half:.3f} V)")
+    return int("".join("1" if level > vdd / 2 else "0" for level in levels), 2)
+
+
+def bias_check(name, log, scale=None):
     """Both expanders must carry their bias, 1 uA times the corner's ibias_scale; a latched state leaves one near zero."""
-    expected = 1e-6 * float(os.environ.get("SIGNOFF_IBIAS_SCALE", "1"))
+    if scale is None:
+        scale = float(os.environ.get("SIGNOFF_IBIAS_SCALE", "1"))
+    expected = 1e-6 * scale
     for output in ("bp", "lp"):
         current = value(log, f"bias_{output}")
         if abs(current - expected) > BIAS_TOLERANCE * expected:
@@ -134,9 +143,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     levels = [value(log_a, f"v(code{bit})[length(time)-1]") for bit in range(5, -1, -1)]
     half = value(log_a, "v(half)[length(time)-1]")
-    if any(0.1 * vdd < level < 0.9 * vdd for level in levels + [half]) or half < 0.9 * vdd:
-        raise BenchError(f"run A ended with undecided code levels {levels} or half low ({half:.3f} V)")
-    code = int("".join("1" if level > vdd / 2 else "0" for level in levels), 2)
+    code = frozen_code(levels, half, vdd)
     bias_check("A", log_a)
     table = measure.read_wrdata(str(folder / "trim_a.txt"))
     cycles = measure.measure_freeze(table, "v(rst_n)", "v(done)", "v(clk)", vdd)["freeze_cycles"]

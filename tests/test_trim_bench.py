@@ -1,0 +1,59 @@
+import importlib.util
+import unittest
+from pathlib import Path
+
+path = Path(__file__).resolve().parent.parent / "benches" / "trim.py"
+spec = importlib.util.spec_from_file_location("trim_bench", path)
+trim = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(trim)
+
+HIGH, LOW = 1.2, 1e-7
+
+
+class FrozenCodeTest(unittest.TestCase):
+    def test_known_code(self):
+        levels = [LOW, HIGH, LOW, HIGH, HIGH, LOW]
+        self.assertEqual(trim.frozen_code(levels, HIGH, 1.2), 22)
+
+    def test_bit_order_matters(self):
+        levels = [HIGH, LOW, LOW, LOW, LOW, LOW]
+        self.assertEqual(trim.frozen_code(levels, HIGH, 1.2), 32)
+        self.assertEqual(trim.frozen_code(levels[::-1], HIGH, 1.2), 1)
+
+    def test_undecided_level_fails(self):
+        with self.assertRaises(trim.BenchError):
+            trim.frozen_code([LOW, 0.6, LOW, LOW, LOW, LOW], HIGH, 1.2)
+
+    def test_half_low_fails(self):
+        with self.assertRaises(trim.BenchError):
+            trim.frozen_code([LOW] * 6, LOW, 1.2)
+
+    def test_missing_bit_fails(self):
+        with self.assertRaises(trim.BenchError):
+            trim.frozen_code([LOW] * 5, HIGH, 1.2)
+
+
+class BiasCheckTest(unittest.TestCase):
+    def log(self, bp, lp):
+        return f"bias_bp = {bp}\nbias_lp = {lp}\n"
+
+    def test_within_passes(self):
+        trim.bias_check("B", self.log(1.05e-6, 0.95e-6), scale=1.0)
+
+    def test_scale_applies(self):
+        trim.bias_check("B", self.log(1.1e-6, 1.05e-6), scale=1.1)
+        with self.assertRaises(trim.BenchError):
+            trim.bias_check("B", self.log(1.1e-6, 1.05e-6), scale=0.9)
+
+    def test_latched_output_fails_in_both_orders(self):
+        for bp, lp in ((1.0e-6, 7e-11), (7e-11, 1.0e-6)):
+            with self.assertRaises(trim.BenchError):
+                trim.bias_check("B", self.log(bp, lp), scale=1.0)
+
+    def test_missing_value_fails(self):
+        with self.assertRaises(trim.BenchError):
+            trim.bias_check("B", "bias_bp = 1e-6\n", scale=1.0)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -133,7 +133,7 @@ marked pending has not been made.
      - Reset is released at 1 ms and run A stops at 13 ms. One whole-circuit trim takes about
        90 s of transient plus two filter runs of about 15 s each.
      - One slow-corner trim run took 138 s of wall time on one thread; the whole CI run took
-       302 s and 328 s on 8 cores in the last two runs.
+       302 s to 343 s on 8 cores in the last three runs.
 
 Second review
 -------------

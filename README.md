@@ -76,7 +76,7 @@ commands do all set-up:
 
 Run times on this machine (8 cores): one whole-circuit trim run at the slow corner took 138 s of wall
 time on one thread (`signoff sim signoff/gatlog.toml trim --corner slow --samples 0`), and the whole
-`bash .ci/run` (`make test` with the whole `signoff run`) took 302 s and 328 s in the last two runs.
+`bash .ci/run` (`make test` with the whole `signoff run`) took 302 s, 328 s and 343 s in the last three runs.
 
 ## Layout of the project
 

@@ -5,6 +5,8 @@ PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/gatlog.toml
 RTL := rtl/gatlog_trim.sv rtl/gatlog_trim_cosim.sv
 VVP := build/gatlog_trim.vvp
+GDS := build/gds/gatlog_core.gds
+CONFIGS := signoff/gatlog.toml signoff/gatlog_core.toml
 STEPS := build unit trim-logic lock signoff
 
 # no __pycache__ beside the sources
@@ -12,14 +14,14 @@ export PYTHONDONTWRITEBYTECODE := 1
 
 .PHONY: trim build test unit trim-logic lock signoff clean
 
-trim: $(VVP)
+trim: $(VVP) $(GDS)
 	@status=0; \
 	signoff sim $(CONFIG) trim --corner tt --samples 0 | tee build/trim_tt.log || status=$$?; \
 	echo; \
 	grep -E 'code=.*f0_hz=' build/trim_tt.log || { echo "trim: no line with code and f0_hz"; status=1; }; \
 	exit $$status
 
-build: $(VVP)
+build: $(VVP) $(GDS)
 
 $(VVP): $(RTL)
 	@mkdir -p $(@D)
@@ -34,9 +36,14 @@ trim-logic:
 lock:
 	signoff lock
 
-# CORES limits a run on a shared machine, since signoff takes every core by default
-signoff: $(VVP)
-	signoff run $(CONFIG) $(if $(CORES),-j $(CORES))
+# CORES limits a run on a shared machine, since signoff takes every core by default; every
+# configuration runs even after one fails
+signoff: $(VVP) $(GDS)
+	@status=0; \
+	for config in $(CONFIGS); do \
+		signoff run $$config $(if $(CORES),-j $(CORES)) || status=$$?; \
+	done; \
+	exit $$status
 
 # every step runs even after one fails, so the summary counts them all
 test:
@@ -58,3 +65,19 @@ test:
 
 clean:
 	rm -rf build
+
+# drawn core, and the committed picture of it in doc
+.PHONY: gds
+gds: $(GDS)
+
+$(GDS): layout/gatlog_core.py
+	@mkdir -p $(@D)
+	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r $<
+
+doc/gatlog_core_layout.png: layout/plot_layout.py build/gds/gatlog_core.gds
+	klayout -zz -r $<
+
+# share of each device group in the mismatch spread of f0, for doc/mismatch.rst; about an hour at -j 2
+.PHONY: mismatch
+mismatch:
+	$(PYTHON) scripts/mismatch_share.py

@@ -3,12 +3,9 @@ gatlog noise: low-pass output current noise at the fixed code, after the pseudo-
 .include "$ROOT/circuits/gatlog.spice"
 .include "$ROOT/benches/fixed_code.inc"
 
-xdut vdd 0 ibias in bp lp code5 code4 code3 code2 code1 code0 half integrate ramp_reset trim_en precharge cmp gatlog
+xdut vdd 0 ibias iptat in bp lp code5 code4 code3 code2 code1 code0 half integrate ramp_reset trim_en precharge cmp gatlog
 
-* supplies and bias
-vdd vdd 0 {vdd}
-vbs vbs 0 {vdd}
-iib vbs ibias {1u*ibias_scale}
+.include "$ROOT/benches/supply.inc"
 
 * norton input and output loads
 iin 0 in dc 0 ac 1n
@@ -39,8 +36,8 @@ vpre precharge 0 0
 set num_threads=1
 
 * the whole circuit has had a second DC solution beside the one it powers up into, so the operating
-* point (a 10 ms pseudo-transient as the last resort) counts only with both expander biases within 10 %
-optran 1 1 1 20u 10m 0
+* point (gmin stepping, then a 10 ms pseudo-transient) counts only with both expander biases within 10 %
+optran 0 1 1 20u 10m 0
 op
 let bias_bp_ua = @n.xdut.xexbp.xm2.nsg13_lv_nmos[ids]*1e6
 let bias_lp_ua = @n.xdut.xexlp.xm2.nsg13_lv_nmos[ids]*1e6

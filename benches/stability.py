@@ -1,201 +1,392 @@
-"""Loop gains of the compressor loop and of both core source-driver loops, by Middlebrook's double injection."""
+"""Loop gains of every feedback loop of gatlog, by Middlebrook's double injection."""
 
 import os
 import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 import measure  # noqa: E402
 from ngrun import BenchError, ngspice, value  # noqa: E402
 
-# input DC on top of the internal class-A bias, in units of ibias: 0.05 and 2 times the bias in the compressor
-LEVELS = {"low": -0.95, "high": 1.0}
+TOP = "gatlog"
 BIAS_TOLERANCE = 0.10
 SWEEP = "dec 20 1 100meg"
 
-# Each loop is cut at a node that only drives gates, so no DC flows in the probe:
-#   compressor: vin, between the ORA output (Miller stage) and the gates of M1, the core input pair and the wire load
-#   driver1, driver2: e1 and e2, between the follower that the drain node d drives and the gates of the sink stack
-# The probe is a 0 V source in series and a current source into the load side. Double injection takes the
-# loading of both sides into account, so the figure does not depend on the impedances at the cut.
-# The cuts lie inside gatlog and gatlog_core, which a deck cannot reach, so the bench writes copies of both
-# with the cut nodes brought out to ports; the product netlists are not touched.
-LOOPS = {"compressor": ("vin_drive", "vin_load"), "driver1": ("e1", "e1_load"), "driver2": ("e2", "e2_load")}
+# Each loop is cut at a node that drives gates only, so no DC flows in the probe. A cut names the
+# subcircuit that holds the node, the node, and what moves to the load side: "gates" (every MOS gate on
+# the node) or a list of instances. Double injection accounts for the loading on both sides, so any
+# device left on the drive side (a wire load, a compensation capacitor) does not bias the figure.
+CUTS = {
+    "compressor": (TOP, "vin", ("xcomp", "xcore")),
+    "driver1": ("gatlog_core", "e1", "gates"),
+    "driver2": ("gatlog_core", "e2", "gates"),
+    "regulator": ("gatlog_bias", "xa", "gates"),
+    "dummy": ("gatlog_compressor", "vdg", "gates"),
+    "target_low": (TOP, "vlo", ("xtarget",)),
+    "target_high": ("gatlog_target", "vhi", "gates"),
+}
 
-DUT = ("xdut vdd 0 ibias in bp lp code5 code4 code3 code2 code1 code0 half integrate ramp_reset "
-       "trim_en precharge cmp vin_drive vin_load e1 e1_load e2 e2_load gatlog_probe")
+# Operating points. The input DC adds to the internal class-A bias (units of ibias), so the compressor
+# carries 0.05 and 2 times the bias; the same two points take the vlg regulator to the ends of its sink
+# current, which is printed. The target legs only carry current with trim_en high, and the low leg sees
+# Crep through the replica reset switch while ramp_reset is high. With the switch open the ramp integrates
+# to its rail, which gives Crep a DC level.
+CONDITIONS = {
+    "low": {"level": -0.95, "trim": 0, "reset": 1, "integrate": 0,
+            "loops": ("compressor", "driver1", "driver2", "regulator", "dummy")},
+    "high": {"level": 1.0, "trim": 0, "reset": 1, "integrate": 0,
+             "loops": ("compressor", "driver1", "driver2", "regulator", "dummy")},
+    "crep": {"level": 0.0, "trim": 1, "reset": 1, "integrate": 0, "loops": ("target_low", "target_high")},
+    "free": {"level": 0.0, "trim": 1, "reset": 0, "integrate": 1, "loops": ("target_low",)},
+}
 
-PROBES = ("@n.xdut.xexbp.xm2.nsg13_lv_nmos[ids]", "@n.xdut.xexlp.xm2.nsg13_lv_nmos[ids]")
+PROBES = {
+    "bias_bp": "@n.xdut.xexbp.xm2.nsg13_lv_nmos[ids]",
+    "bias_lp": "@n.xdut.xexlp.xm2.nsg13_lv_nmos[ids]",
+    "compressor": "@n.xdut.xcomp.xm1.nsg13_lv_nmos[ids]",
+    "vlg_sink": "@n.xdut.xbias.xnb.nsg13_lv_nmos[ids]",
+}
 
 
 def subcircuit(text, name):
-    found = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*\n?", text)
+    found = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b[^\n]*\n?", text)
     if not found:
         raise BenchError(f"no subcircuit {name} in the netlist")
     return found[0]
 
 
-def probe_core(netlist):
-    """gatlog_core with the gates of each sink stack moved from e1, e2 to their own ports."""
-    core = subcircuit(netlist, "gatlog_core")
-    if re.search(r"(?m)^\+", core):
-        raise BenchError("gatlog_core has continuation lines; the cut handles one device a line")
-    lines = core.splitlines()
+def instance_nodes(fields):
+    """Terminal fields of an x instance: everything between its name and its model."""
+    end = len(fields)
+    while end > 1 and "=" in fields[end - 1]:
+        end -= 1
+    if end < 3:
+        raise BenchError(f"instance {fields[0]} has no terminals")
+    return range(1, end - 1), fields[end - 1]
+
+
+def cut(text, name, node, load):
+    """Move the load side of node in subcircuit name to a new node NODE_load.
+
+    Returns the subcircuit renamed NAME_probe with its new ports appended (node itself if it was internal,
+    then NODE_load), and the list of those ports.
+    """
+    body = subcircuit(text, name)
+    if re.search(r"(?m)^\+", body):
+        raise BenchError(f"{name} has continuation lines; the cut handles one device a line")
+    lines = body.splitlines()
     header = lines[0].split()
-    if any(node in header for node in ("e1", "e2", "e1_load", "e2_load")):
-        raise BenchError("gatlog_core already has a port named like a cut node")
-    lines[0] = " ".join([header[0], "gatlog_core_probe"] + header[2:] + ["e1", "e1_load", "e2", "e2_load"])
+    ports = header[2:]
+    moved_node = f"{node}_load"
+    if re.search(rf"(?<![\w.]){re.escape(moved_node)}(?![\w.])", body):
+        raise BenchError(f"{name} already has a node {moved_node}")
+    wanted = None if load == "gates" else {item.lower() for item in load}
+    if wanted is not None and not wanted:
+        raise BenchError(f"cut of {node} in {name} names no load")
 
-    for node in ("e1", "e2"):
-        moved, kept = 0, 0
-        for index, line in enumerate(lines[1:], start=1):
-            fields = line.split()
-            if not fields or not fields[0].lower().startswith("x") or node not in fields[1:5]:
-                continue
-            if fields[2] == node:
-                fields[2] = f"{node}_load"
-                lines[index] = " ".join(fields)
-                moved += 1
-            else:
-                kept += 1
-        if moved == 0 or kept == 0:
-            raise BenchError(f"gatlog_core: {node} has {moved} gates and {kept} other terminals; the cut needs both")
-    return "\n".join(lines) + "\n"
-
-
-def probe_top():
-    """The top level with the ORA output split from the rest of vin and the core's cut nodes brought out."""
-    top = subcircuit((ROOT / "circuits" / "gatlog.spice").read_text(), "gatlog")
-    lines = top.splitlines()
-    header = lines[0].split()
-    lines[0] = " ".join([header[0], "gatlog_probe"] + header[2:] + ["vin_drive", "vin", "e1", "e1_load", "e2", "e2_load"])
-    found = set()
+    moved, kept, seen = 0, 0, set()
     for index, line in enumerate(lines[1:], start=1):
-        fields = line.split()
-        if fields and fields[-1] == "gatlog_ora":
-            if fields[4] != "vin":
-                raise BenchError("the ORA output is not its fourth port")
-            fields[4] = "vin_drive"
-            found.add("ora")
-        elif fields and fields[-1] == "gatlog_core":
-            fields[-1:] = ["e1", "e1_load", "e2", "e2_load", "gatlog_core_probe"]
-            found.add("core")
-        else:
+        code, _, comment = line.partition(";")
+        fields = code.split()
+        if not fields or fields[0].startswith("*") or fields[0].startswith("."):
             continue
-        lines[index] = " ".join(fields)
-    if found != {"ora", "core"}:
-        raise BenchError("the top level lacks the ORA or the core instance")
+        if not fields[0].lower().startswith("x"):
+            if node in fields[1:]:
+                raise BenchError(f"{name}: {fields[0]} on {node} is not an x instance")
+            continue
+        terminals, model = instance_nodes(fields)
+        on_node = [position for position in terminals if fields[position] == node]
+        if not on_node:
+            continue
+        instance = fields[0].lower()
+        if wanted is None:
+            chosen = [position for position in on_node if "mos" in model.lower() and position == 2]
+        else:
+            chosen = on_node if instance in wanted else []
+            if chosen:
+                seen.add(instance)
+        for position in chosen:
+            fields[position] = moved_node
+        moved += len(chosen)
+        kept += len(on_node) - len(chosen)
+        if chosen:
+            lines[index] = " ".join(fields) + (f" ;{comment}" if comment else "")
+
+    if wanted is not None and seen != wanted:
+        missing = ", ".join(sorted(wanted - seen))
+        raise BenchError(f"{name}: {missing} not on node {node}")
+    if moved == 0 or (kept == 0 and node not in ports):
+        raise BenchError(f"{name}: node {node} has {moved} load and {kept} drive terminals; the cut needs both")
+
+    added = ([] if node in ports else [node]) + [moved_node]
+    lines[0] = " ".join([header[0], f"{name}_probe"] + ports + added)
+    return "\n".join(lines) + "\n", added
+
+
+def probe_netlist(netlist, top_text, cuts, top=TOP):
+    """Copies of the cut subcircuits and of the top level, every cut brought out to top-level ports.
+
+    Returns the text, the top level's original ports, and for each added top port the deck net it goes to
+    (LOOP_drive or LOOP_load).
+    """
+    children = {}
+    for loop, (name, node, load) in cuts.items():
+        if name != top:
+            children.setdefault(name, []).append((loop, node, load))
+
+    texts, wiring = [], {}
+    for name, entries in children.items():
+        text = subcircuit(netlist, name)
+        nets = []
+        for loop, node, load in entries:
+            ports = text.splitlines()[0].split()[2:]
+            text, added = cut(text.replace(f"{name}_probe", name, 1), name, node, load)
+            if len(added) == 2:
+                nets += [f"{loop}_drive", f"{loop}_load"]
+            else:
+                nets += [("port", ports.index(node), loop), f"{loop}_load"]
+        texts.append(text)
+        wiring[name] = nets
+
+    body = subcircuit(top_text, top)
+    header = body.splitlines()[0].split()
+    top_ports = header[2:]
+    added_top = []
+    for loop, (name, node, load) in cuts.items():
+        if name != top:
+            continue
+        body, added = cut(body.replace(f"{top}_probe", top, 1), top, node, load)
+        if len(added) != 2:
+            raise BenchError(f"{node} is a port of the top level; cut it inside")
+        added_top += [(added[0], f"{loop}_drive"), (added[1], f"{loop}_load")]
+
+    lines = body.splitlines()
+    for name, nets in wiring.items():
+        found = []
+        for index, line in enumerate(lines[1:], start=1):
+            fields = line.split(";")[0].split()
+            if fields and fields[0].lower().startswith("x") and instance_nodes(fields)[1] == name:
+                found.append(index)
+        if len(found) != 1:
+            raise BenchError(f"the top level has {len(found)} instances of {name}, the cut needs one")
+        index = found[0]
+        fields = lines[index].split(";")[0].split()
+        positions, _ = instance_nodes(fields)
+        terminals = [fields[position] for position in positions]
+        appended = []
+        for net in nets:
+            if isinstance(net, tuple):
+                _, position, loop = net
+                existing = terminals[position]
+                if existing in top_ports:
+                    raise BenchError(f"{existing} is a port of the top level; cut it inside")
+                added_top.append((existing, f"{loop}_drive"))
+            else:
+                appended.append(net)
+                added_top.append((net, net))
+        last = positions[-1] + 1
+        lines[index] = " ".join(fields[:last] + appended + [f"{name}_probe"] + fields[last + 1:])
+
+    names = [port for port, _ in added_top]
+    if len(set(names)) != len(names):
+        raise BenchError("two cuts share a top-level net")
+    header = lines[0].split()
+    lines[0] = " ".join([header[0], f"{top}_probe"] + top_ports + names)
+    texts.append("\n".join(lines) + "\n")
+    return "".join(texts), top_ports, [net for _, net in added_top]
+
+
+def loop_gain(drive_voltage, load_voltage, probe_current):
+    """Loop gain T from one voltage injection (drive and load voltages) and one current injection.
+
+    The probe source runs from the load side (+) to the drive side (-), the current source injects into
+    the load side, and T is defined so that the closed loop goes as 1/(1 + T).
+    """
+    drive_voltage, load_voltage, probe_current = (np.asarray(vector, dtype=complex)
+                                                 for vector in (drive_voltage, load_voltage, probe_current))
+    if not drive_voltage.shape == load_voltage.shape == probe_current.shape:
+        raise BenchError("the injection vectors differ in length")
+    if np.any(load_voltage == 0) or np.any(probe_current == 1):
+        raise BenchError("an injection vector is degenerate (zero load voltage or all current in the probe)")
+    voltage_ratio = -drive_voltage / load_voltage
+    current_ratio = probe_current / (1 - probe_current)
+    return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+
+
+def margins(table, loops):
+    """Phase margin of each loop whose injection vectors the table holds."""
+    table.require("frequency", 3)
+    found = {}
+    for loop in loops:
+        gain = loop_gain(table.complex(f"{loop}_vd"), table.complex(f"{loop}_vl"), table.complex(f"{loop}_ip"))
+        found[loop] = measure.phase_margin(table.scale, gain, loop)
+    return found
+
+
+def least(figures):
+    """Each loop's least margin over its operating points, and the least of all."""
+    if not figures:
+        raise BenchError("no phase margin measured")
+    per_loop = {}
+    for (loop, _), margin in figures.items():
+        per_loop[loop] = min(margin, per_loop.get(loop, margin))
+    return per_loop, min(per_loop.values())
+
+
+def nodesets(text):
+    """.nodeset lines from an operating point printed by 'print all'.
+
+    Every ac analysis solves the operating point again, which on its own can fall back to a transient
+    operating point or fail. Starting it at the solution found once makes it converge in a few steps.
+    """
+    lines = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip():
+            continue
+        found = re.fullmatch(r"\s*(\S+)\s*=\s*(\S+)\s*", line)
+        if not found:
+            raise BenchError(f"operating point line {number} is garbled: {line.strip()}")
+        name, number_text = found[1], found[2]
+        try:
+            level = float(number_text)
+        except ValueError:
+            raise BenchError(f"operating point line {number} is not a number: {line.strip()}") from None
+        if not np.isfinite(level):
+            raise BenchError(f"operating point of {name} is {number_text}")
+        if "#" in name or name in PROBES:
+            continue
+        lines.append(f".nodeset v({name})={number_text}")
+    if not lines:
+        raise BenchError("the operating point holds no node voltage")
     return "\n".join(lines) + "\n"
 
 
-def deck(level, netlist):
+def deck(condition, netlist, start=None):
+    setting = CONDITIONS[condition]
+    probes_text, top_ports, nets = probe_netlist(netlist, (ROOT / "circuits" / f"{TOP}.spice").read_text(), CUTS)
+    dut = " ".join(["xdut"] + ["0" if port == "vss" else port for port in top_ports] + nets + [f"{TOP}_probe"])
+
     fixed = int(re.search(r"fixed_code\s*=\s*(\d+)", (ROOT / "benches" / "fixed_code.inc").read_text())[1])
     bits = "".join(f"vcode{bit} code{bit} 0 {{vdd*{(fixed >> bit) & 1}}}\n" for bit in range(6))
-    probes = ""
-    for loop, (drive, load) in LOOPS.items():
-        probes += f"vp_{loop} {load} {drive} dc 0 ac 0\nip_{loop} 0 {load} dc 0 ac 0\n"
+    probes = "".join(f"vp_{loop} {loop}_load {loop}_drive dc 0 ac 0\nip_{loop} 0 {loop}_load dc 0 ac 0\n"
+                     for loop in CUTS)
 
-    runs = ""
-    loop_gains = ""
-    for number, (loop, (drive, load)) in enumerate(LOOPS.items()):
+    runs, gather, columns = "", "", []
+    for number, loop in enumerate(setting["loops"]):
         voltage, current = 2 * number + 1, 2 * number + 2
         runs += f"""alter @vp_{loop}[acmag] = 1
 ac {SWEEP}
-let tv = -v({drive})/v({load})
+let {loop}_vd = v({loop}_drive)
+let {loop}_vl = v({loop}_load)
 alter @vp_{loop}[acmag] = 0
 alter @ip_{loop}[acmag] = 1
 ac {SWEEP}
-let ti = i(vp_{loop})/(1 - i(vp_{loop}))
+let {loop}_ip = i(vp_{loop})
 alter @ip_{loop}[acmag] = 0
 """
-        loop_gains += (f"let t_{loop} = (ac{voltage}.tv*ac{current}.ti - 1)"
-                       f"/(ac{voltage}.tv + ac{current}.ti + 2)\n")
-    last = 2 * len(LOOPS)
-    columns = " ".join(f"t_{loop}" for loop in LOOPS)
-    return f"""* stability at input level {level}
+        gather += (f"let {loop}_vd = ac{voltage}.{loop}_vd\nlet {loop}_vl = ac{voltage}.{loop}_vl\n"
+                   f"let {loop}_ip = ac{current}.{loop}_ip\n")
+        columns += [f"{loop}_vd", f"{loop}_vl", f"{loop}_ip"]
+    runs += f"setplot ac{2 * len(setting['loops'])}\n" + gather
+    measures = "\n".join(f"let {name} = {probe}" for name, probe in PROBES.items())
+    text = f"""* stability at operating point {condition}
 .include "{os.environ['SIGNOFF_HEADER']}"
 .include "{os.environ['SIGNOFF_NETLIST']}"
-{probe_core(netlist)}
-{probe_top()}
-{DUT}
-vdd vdd 0 {{vdd}}
-vbs vbs 0 {{vdd}}
-iib vbs ibias {{1u*ibias_scale}}
-iin 0 in dc {{{LEVELS[level]}u*ibias_scale}} ac 0
+{probes_text}
+{dut}
+.include "{ROOT}/benches/supply.inc"
+iin 0 in dc {{{setting['level']}u*ibias_scale}} ac 0
 rin in 0 1g
 cin in 0 2p
 vbp bp 0 0.6
 vlp lp 0 0.6
 {bits}vhalf half 0 {{vdd}}
-vint integrate 0 0
-vrr ramp_reset 0 {{vdd}}
-vten trim_en 0 0
+vint integrate 0 {{vdd*{setting['integrate']}}}
+vrr ramp_reset 0 {{vdd*{setting['reset']}}}
+vten trim_en 0 {{vdd*{setting['trim']}}}
 vpre precharge 0 0
 {probes}
 .control
 set num_threads=1
 optran 1 1 1 20u 10m 0
 op
-let bias_bp = {PROBES[0]}
-let bias_lp = {PROBES[1]}
-let compressor = @n.xdut.xcomp.xm1.nsg13_lv_nmos[ids]
-print bias_bp bias_lp compressor
+{measures}
+print {' '.join(PROBES)}
 
-* voltage and current injection at each cut in turn; the loop gain is (Tv*Ti - 1)/(Tv + Ti + 2)
-{runs}setplot ac{last}
-{loop_gains}set wr_singlescale
+* voltage and current injection at each cut in turn
+{runs}set wr_singlescale
 set wr_vecnames
-wrdata stability_{level}.txt {columns}
+wrdata stability_{condition}.txt {' '.join(columns)}
 .endc
 .end
 """
+    if start is None:
+        return text.replace(runs, "print all > operating_point_" + condition + ".txt\n").replace(
+            "wrdata stability_", "* wrdata stability_")
+    return text.replace(".control\n", start + ".control\n", 1)
 
 
-def bias_check(level, log):
+def bias_check(condition, log, scale):
     """A latched core leaves an expander near zero.
 
     The band-pass expander carries its bias at any DC input. The low-pass one carries the bias plus the
     input DC, which at the low level is 5 % of the bias, where the low-pass DC offset is a large part of
     it, so that one is only held within a factor of two.
     """
-    scale = float(os.environ.get("SIGNOFF_IBIAS_SCALE", "1"))
     bias = 1e-6 * scale
     band_pass = value(log, "bias_bp")
     if abs(band_pass - bias) > BIAS_TOLERANCE * bias:
-        raise BenchError(f"level {level}: the bp expander carries {band_pass * 1e6:.4f} uA, "
+        raise BenchError(f"{condition}: the bp expander carries {band_pass * 1e6:.4f} uA, "
                          f"not within 10 % of {bias * 1e6:.4f} uA (latched or wrong operating point)")
-    low_pass, expected = value(log, "bias_lp"), bias * (1 + LEVELS[level])
+    low_pass, expected = value(log, "bias_lp"), bias * (1 + CONDITIONS[condition]["level"])
     if not expected / 2 < low_pass < 2 * expected:
-        raise BenchError(f"level {level}: the lp expander carries {low_pass * 1e6:.4f} uA, "
+        raise BenchError(f"{condition}: the lp expander carries {low_pass * 1e6:.4f} uA, "
                          f"not within a factor of 2 of {expected * 1e6:.4f} uA (latched or wrong operating point)")
-    return value(log, "compressor")
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    figures, failures = {}, []
-    for level in LEVELS:
-        log = ngspice(deck(level, netlist), f"stability_{level}", folder)
-        figures[f"compressor_{level}_ua"] = bias_check(level, log) * 1e6
-        table = measure.read_wrdata(str(folder / f"stability_{level}.txt"))
-        # each loop on its own, so that one out of regulation still leaves the others' figures
-        for loop in LOOPS:
+    scale = float(os.environ.get("SIGNOFF_IBIAS_SCALE", "1"))
+    unused = set(CUTS) - {loop for setting in CONDITIONS.values() for loop in setting["loops"]}
+    if unused:
+        raise BenchError(f"no operating point measures {', '.join(sorted(unused))}")
+
+    figures, margin_of, failures = {}, {}, []
+    # each operating point on its own, so that one that fails still leaves the others' figures
+    for condition in CONDITIONS:
+        try:
+            ngspice(deck(condition, netlist), f"operating_point_{condition}", folder)
+            start = nodesets((folder / f"operating_point_{condition}.txt").read_text())
+            log = ngspice(deck(condition, netlist, start), f"stability_{condition}", folder)
+            bias_check(condition, log, scale)
+        except (BenchError, OSError) as error:
+            failures.append(f"{condition}: {error}")
+            continue
+        figures[f"compressor_{condition}_ua"] = value(log, "compressor") * 1e6
+        figures[f"vlg_sink_{condition}_ua"] = value(log, "vlg_sink") * 1e6
+        table = measure.read_wrdata(str(folder / f"stability_{condition}.txt"))
+        for loop in CONDITIONS[condition]["loops"]:
             try:
-                margin = measure.measure_margin(table, {f"{loop}_{level}": f"t_{loop}"})
+                margin = margins(table, [loop])[loop]
             except measure.MeasureError as error:
-                failures.append(f"{loop} at level {level}: {error}")
+                failures.append(f"no phase margin for {loop} at {condition}: {error}")
                 continue
-            figures[f"pm_deg_{loop}_{level}"] = margin["pm_deg"]
+            margin_of[loop, condition] = margin
+            figures[f"pm_deg_{loop}_{condition}"] = margin
 
     for name, figure in figures.items():
         print(f"{name} = {figure:.6g}")
     if failures:
-        raise BenchError("no phase margin for " + "; ".join(failures))
-    least = min(figure for name, figure in figures.items() if name.startswith("pm_deg_"))
-    print(f"pm_deg = {least:.4f}")
+        raise BenchError("; ".join(failures))
+    per_loop, overall = least(margin_of)
+    for loop, margin in per_loop.items():
+        print(f"pm_deg_{loop} = {margin:.4f}")
+    print(f"pm_deg = {overall:.4f}")
 
 
 if __name__ == "__main__":

@@ -7,12 +7,9 @@ gatlog startup: supply ramp from zero with every capacitor discharged, settling 
 .param edge = 20n
 .param ramp = 10u
 
-xdut vdd 0 ibias in bp lp code5 code4 code3 code2 code1 code0 half integrate ramp_reset trim_en precharge cmp gatlog
+xdut vdd 0 ibias iptat in bp lp code5 code4 code3 code2 code1 code0 half integrate ramp_reset trim_en precharge cmp gatlog
 
-* supplies and bias, ramped from zero
-vdd vdd 0 pwl(0 0 {ramp} {vdd})
-vbs vbs 0 pwl(0 0 {ramp} {vdd})
-iib vbs ibias pwl(0 0 {ramp} {1u*ibias_scale})
+.include "$ROOT/benches/supply_ramp.inc"
 
 * norton input at rest, outputs held by a next stage that powers up with the supply
 iin 0 in dc 0

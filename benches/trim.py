@@ -9,6 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 import measure  # noqa: E402
+import optable  # noqa: E402
 from ngrun import BenchError, ngspice, value  # noqa: E402
 
 PERIOD = 1 / 1.511e3
@@ -17,19 +18,13 @@ STOP = 13e-3
 SAME_SAMPLE_MV = 1.0
 BIAS_TOLERANCE = 0.10
 
-DUT = ("xdut vdd 0 ibias in bp lp code5 code4 code3 code2 code1 code0 half integrate ramp_reset "
+DUT = ("xdut vdd 0 ibias iptat in bp lp code5 code4 code3 code2 code1 code0 half integrate ramp_reset "
        "trim_en precharge cmp gatlog")
 
 # the DUT comes first in every deck, so that runs A, B and C draw the same mismatch for it
-RAMP = """vdd vdd 0 pwl(0 0 10u {vdd})
-vbs vbs 0 pwl(0 0 10u {vdd})
-iib vbs ibias pwl(0 0 10u {1u*ibias_scale})
-"""
+RAMP = f'.include "{ROOT}/benches/supply_ramp.inc"\n'
 
-STEADY = """vdd vdd 0 {vdd}
-vbs vbs 0 {vdd}
-iib vbs ibias {1u*ibias_scale}
-"""
+STEADY = f'.include "{ROOT}/benches/supply.inc"\n'
 
 BENCH = """iin 0 in dc 0 ac 1n
 rin in 0 1g
@@ -42,14 +37,42 @@ PROBES = ("@n.xdut.xexbp.xm2.nsg13_lv_nmos[ids]", "@n.xdut.xexlp.xm2.nsg13_lv_nm
 
 
 def header():
+    # a configuration that draws only some blocks hands over only those; the rest come from their schematics
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    given = set(re.findall(r"^\s*\.subckt\s+(\S+)", netlist, re.MULTILINE | re.IGNORECASE))
+    leaves = sorted(path for path in (ROOT / "circuits").glob("gatlog_*.spice") if path.stem not in given)
     return "".join(f'.include "{os.environ[key]}"\n' for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST")) + \
-        f'.include "{ROOT}/circuits/gatlog.spice"\n'
+        "".join(f'.include "{path}"\n' for path in leaves) + f'.include "{ROOT}/circuits/gatlog.spice"\n'
 
 
-def trim_deck(logic_file):
+# ports that the static runs drive from sources, which take no nodeset
+DRIVEN = {"vdd", "code5", "code4", "code3", "code2", "code1", "code0", "half", "integrate", "ramp_reset",
+          "trim_en", "precharge", "bp", "lp"}
+
+
+def state_nodes():
+    """Every node of the whole circuit's transistors but ground and the ports that sources drive."""
+    text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    for line in header().splitlines()[2:]:
+        text += Path(line.split('"')[1]).read_text()
+    fields = optable.logical_lines(DUT)[0].split()
+    devices = optable.flatten(optable.read_subcircuits(text), fields[0], fields[1:-1], fields[-1])
+    nodes = {node for device in devices for node in (device.drain, device.gate, device.source)}
+    return sorted(nodes - DRIVEN - {"0"})
+
+
+def final_state(log, nodes):
+    """The node voltages at the end of run A, as printed by its deck."""
+    return {node: value(log, f"v({node})[length(time)-1]") for node in nodes}
+
+
+def trim_deck(logic_file, temperature=None, nodes=()):
     include = (ROOT / "benches" / "trim_logic.inc").read_text().replace("$ROOT/build/gatlog_trim.vvp", logic_file)
     rise = 50e-9
     cells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    # the header's .temp holds until an option in the control section moves every later analysis
+    start = "" if temperature is None else f"option temp={temperature}\n"
+    report = "" if temperature is None else "let iptat_ua = @gipt[i]*1e6\nprint iptat_ua\n"
     return f"""* run A: supply ramp, reset, trim
 {header()}.include "{cells}"
 {DUT}
@@ -61,8 +84,9 @@ rrst rsts rst_n 1k
 {include}
 .save v(clk) v(rst_n) v(done) i(vdd) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(half)
 .save v(xdut.vdum) {' '.join(PROBES)}
-.control
-tran 2u {STOP} 0 10u
+{''.join(f".save v({node})" + chr(10) for node in nodes)}.control
+* a 2 us step limit, because with 10 us the comparator's trip at the fast corner stopped the run
+{start}tran 2u {STOP} 0 2u
 set wr_singlescale
 set wr_vecnames
 wrdata trim_a.txt v(clk) v(rst_n) v(done) i(vdd)
@@ -72,31 +96,39 @@ let check_vdum = v(xdut.vdum)[length(time)-1]
 let bias_bp = {PROBES[0]}[length(time)-1]
 let bias_lp = {PROBES[1]}[length(time)-1]
 print check_vdum bias_bp bias_lp
-.endc
+{''.join(f"print v({node})[length(time)-1]" + chr(10) for node in nodes)}{report}.endc
 .end
 """
 
 
-def static_deck(name, code, half):
+def static_deck(name, code, half, temperature=None, state=None):
+    # the header's .temp holds until an option in the control section moves every later analysis
+    start = "" if temperature is None else f"option temp={temperature}\n"
+    report = "" if temperature is None else "let iptat_ua = @gipt[i]*1e6\nprint iptat_ua\n"
     bits = "".join(f"vcode{bit} code{bit} 0 {{vdd*{(code >> bit) & 1}}}\n" for bit in range(6))
+    # The operating point has a latched solution next to the working one. Newton starts from the end of
+    # run A where there is one; without it, gmin stepping comes first, because the pseudo-transient from
+    # zero can stop with a timestep too small. Either way bias_check must confirm the result.
+    if state:
+        nodeset = "".join(f".nodeset v({node})={voltage:.9g}\n" for node, voltage in state.items())
+        search = ""
+    else:
+        nodeset, search = "", "optran 0 1 1 20u 10m 0\n"
     return f"""* run {name}: code {code} on static sources
 {header()}{DUT}
-{STEADY}{BENCH}
+{nodeset}{STEADY}{BENCH}
 {bits}vhalf half 0 {{vdd*{half}}}
 vint integrate 0 0
 vrr ramp_reset 0 {{vdd}}
 vten trim_en 0 0
 vpre precharge 0 0
 .control
-* the operating point has a latched solution next to the working one, and Newton from zero can land in
-* either; a 10 ms pseudo-transient from power-up reaches the working one, which bias_check then confirms
-optran 1 1 1 20u 10m 0
-op
+{start}{search}op
 let check_vdum = v(xdut.vdum)
 let bias_bp = {PROBES[0]}
 let bias_lp = {PROBES[1]}
 print check_vdum bias_bp bias_lp
-ac dec 100 10 10k
+{report}ac dec 100 10 10k
 set wr_singlescale
 set wr_vecnames
 wrdata {name}.txt i(vbp) i(vlp)
@@ -105,8 +137,8 @@ wrdata {name}.txt i(vbp) i(vlp)
 """
 
 
-def filter_run(name, code, half, folder):
-    log = ngspice(static_deck(name, code, half), name, folder)
+def filter_run(name, code, half, folder, temperature=None, state=None):
+    log = ngspice(static_deck(name, code, half, temperature, state), name, folder)
     bias_check(name, log)
     table = measure.read_wrdata(str(folder / f"{name}.txt"))
     return log, measure.measure_ac(table, "i(vbp)", "i(vlp)")
@@ -139,7 +171,8 @@ def main():
     with tempfile.TemporaryDirectory(prefix="gatlog") as link_folder:
         link = Path(link_folder) / "trim.vvp"
         link.symlink_to(vvp)
-        log_a = ngspice(trim_deck(str(link)), "trim_a", folder)
+        nodes = state_nodes()
+        log_a = ngspice(trim_deck(str(link), nodes=nodes), "trim_a", folder)
     vdd = float(os.environ["SIGNOFF_VDD"])
     levels = [value(log_a, f"v(code{bit})[length(time)-1]") for bit in range(5, -1, -1)]
     half = value(log_a, "v(half)[length(time)-1]")
@@ -149,13 +182,14 @@ def main():
     cycles = measure.measure_freeze(table, "v(rst_n)", "v(done)", "v(clk)", vdd)["freeze_cycles"]
     idd = measure.measure_supply(table, "i(vdd)", RELEASE)["idd_ua"]
 
-    log_b, trimmed = filter_run("trim_b", code, 1, folder)
+    state = final_state(log_a, nodes)
+    log_b, trimmed = filter_run("trim_b", code, 1, folder, state=state)
     same = abs(value(log_a, "check_vdum") - value(log_b, "check_vdum")) * 1e3
     if same > SAME_SAMPLE_MV:
         raise BenchError(f"runs A and B disagree by {same:.2f} mV on vdum, so they are not the same sample")
 
     fixed = int(re.search(r"fixed_code\s*=\s*(\d+)", (ROOT / "benches" / "fixed_code.inc").read_text())[1])
-    log_c, untrimmed = filter_run("trim_c", fixed, 1, folder)
+    log_c, untrimmed = filter_run("trim_c", fixed, 1, folder, state=state)
 
     print(f"code = {code}")
     print(f"freeze_cycles = {cycles:.4f}")
@@ -169,6 +203,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, measure.MeasureError, KeyError, OSError) as error:
+    except (BenchError, measure.MeasureError, optable.TableError, KeyError, OSError) as error:
         print(f"trim bench failed: {error}", file=sys.stderr)
         sys.exit(1)

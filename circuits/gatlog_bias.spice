@@ -1,5 +1,5 @@
 * gatlog bias: ibias mirrors, log-domain ground vlg and the gate lines of every block
-.subckt gatlog_bias vdd vss ibias vbnl vbp vbpd vcg vlg icmp
+.subckt gatlog_bias vdd vss ibias iptat vbnl vbp vbpd vcg vlg icmp
 
 * ibias diode, 1 uA, over a cascode diode: the vbp copy below sees the diode's own drain voltage
 xnck ibias ibias vbn vss sg13_lv_nmos w=20u l=4u ng=5 ; five 0.2 uA units of 4u/4u
@@ -14,9 +14,14 @@ xpp vbp vbp vdd vdd sg13_lv_pmos w=4u l=4u ; vbp diode, every pMOS unit copies i
 xpl vbnl vbp vdd vdd sg13_lv_pmos w=4u l=4u ; 0.2 uA into four units
 xnl vbnl vbnl vss vss sg13_lv_nmos w=16u l=8u ng=4 ; copies are single 4u/8u fingers
 
-* vbpd line: pMOS unit 3u/10u at 0.5 nA for the DAC and target
-xnd vbpd vbnl vss vss sg13_lv_nmos w=4u l=8u ; 50 nA
-xpd vbpd vbpd vdd vdd sg13_lv_pmos w=405u l=10u ng=135 ; 135 units share it, so tt trims near code 23; ratios by finger count only
+* iptat diode, 1 uA PTAT, under a cascode diode like the ibias diode
+xntk iptat iptat vtn vss sg13_lv_nmos w=160u l=16u ng=20 ; twenty 8u/16u units of 50 nA
+xnt vtn vtn vss vss sg13_lv_nmos w=160u l=16u ng=20
+
+* vbpd line: pMOS unit 3u/10u at 0.5 nA for the DAC, PTAT so that f0 holds after the freeze
+xndk vbpd iptat nd vss sg13_lv_nmos w=8u l=16u ; cascode, the copy sees the diode's own drain voltage
+xnd nd vtn vss vss sg13_lv_nmos w=8u l=16u ; one unit, 50 nA; 128 um2 for about 1 % sigma
+xpd vbpd vbpd vdd vdd sg13_lv_pmos w=273u l=10u ng=91 ; 91 units share it, so tt trims near code 23; ratios by finger count only
 
 * vlg: flipped follower, cascoded on both sides so that the signal currents of compressor and expanders
 * move vlg by microvolts only; a moving vlg reaches the core through vdum and mixes the two outputs
@@ -32,10 +37,11 @@ xpb1 pb1 pb1 vdd vdd sg13_lv_pmos w=4u l=4u ; vbpc, two pMOS diodes below vdd
 xpb2 vbpc vbpc pb1 vdd sg13_lv_pmos w=4u l=4u
 xnbc vbpc vbnl vss vss sg13_lv_nmos w=4u l=8u ; one vbnl unit
 
-* vcg: gate of the ORA common-gate input, so that in sits near 0.55 V
+* vcg: gate of the cascodes on every log-domain drain (ORA input, dummy, expanders), so that all of
+* them sit at one level, about nUT ln16 above the dummy's own gate voltage
 xpc vcg vbp vdd vdd sg13_lv_pmos w=4u l=4u ; 0.2 uA
 xnc1 vcg vcg nc vss sg13_lv_nmos w=10u l=2u ng=2 ; half of the ORA common-gate device, equal density
-xnc2 nc nc vlg vss sg13_lv_nmos w=16u l=2.5u ng=4 ; four fingers of the dummy, so in and every expander drain sit at the dummy level
+xnc2 nc nc vlg vss sg13_lv_nmos w=1u l=2.5u ; 16 times the dummy's density: the log-domain devices keep 5 UT where VGS falls to 85 mV
 
 * comparator bias, sunk from its own diode
 xncmp icmp vbnl vss vss sg13_lv_nmos w=8u l=8u ng=2 ; two vbnl units, about 0.1 uA

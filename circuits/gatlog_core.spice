@@ -1,5 +1,5 @@
 * gatlog core: gate-driven state-space biquad, Q = 1, with its tuning copies and the replica capacitor
-.subckt gatlog_core vdd vss vin vdum vpre precharge v1f v2f idac rampsw ramp rampf vbnl
+.subckt gatlog_core vdd vss vin vdum vpre precharge v1f v2f idac rampsw ramp rampf vlohi vlo vbnl
 
 * state capacitors, 10 pF each as two 5 pF plates
 xc1a v1 vss cap_cmim w=57.7u l=57.7u
@@ -7,25 +7,11 @@ xc1b v1 vss cap_cmim w=57.7u l=57.7u
 xc2a v2 vss cap_cmim w=57.7u l=57.7u
 xc2b v2 vss cap_cmim w=57.7u l=57.7u
 
-* down-shifting followers, matched to the replica and target followers
-xf1a vdd v1 f1a vss sg13_lv_nmos w=3u l=10u ; 3u x 80u in eight segments, IC about 1, shift 0.25 V or more
-xf1b f1a v1 f1b vss sg13_lv_nmos w=3u l=10u
-xf1c f1b v1 f1c vss sg13_lv_nmos w=3u l=10u
-xf1d f1c v1 f1d vss sg13_lv_nmos w=3u l=10u
-xf1e f1d v1 f1e vss sg13_lv_nmos w=3u l=10u
-xf1f f1e v1 f1f vss sg13_lv_nmos w=3u l=10u
-xf1g f1f v1 f1g vss sg13_lv_nmos w=3u l=10u
-xf1h f1g v1 v1f vss sg13_lv_nmos w=3u l=10u
-xf2a vdd v2 f2a vss sg13_lv_nmos w=3u l=10u
-xf2b f2a v2 f2b vss sg13_lv_nmos w=3u l=10u
-xf2c f2b v2 f2c vss sg13_lv_nmos w=3u l=10u
-xf2d f2c v2 f2d vss sg13_lv_nmos w=3u l=10u
-xf2e f2d v2 f2e vss sg13_lv_nmos w=3u l=10u
-xf2f f2e v2 f2f vss sg13_lv_nmos w=3u l=10u
-xf2g f2f v2 f2g vss sg13_lv_nmos w=3u l=10u
-xf2h f2g v2 v2f vss sg13_lv_nmos w=3u l=10u
-xl1 v1f vbnl vss vss sg13_lv_nmos w=4u l=8u ; 50 nA vbnl unit
-xl2 v2f vbnl vss vss sg13_lv_nmos w=4u l=8u
+* down-shifting followers of the state nodes, the replica and the low target leg, all alike
+xf1 vdd vss v1 v1f vcp vbnl gatlog_core_follower
+xf2 vdd vss v2 v2f vcp vbnl gatlog_core_follower
+xfr vdd vss ramp rampf vcp vbnl gatlog_core_follower
+xfl vdd vss vlohi vlo vcp vbnl gatlog_core_follower
 
 * node 1 pairs: +Vin +Vdum -V2, reference V1, all on s1
 xr1 r1 v1f s1 vss sg13_lv_nmos w=40u l=5u ng=8 ; 200 um2, IC 0.05 at rest
@@ -33,21 +19,21 @@ xp1a p1a vin s1 vss sg13_lv_nmos w=40u l=5u ng=8
 xp1b p1b vdum s1 vss sg13_lv_nmos w=40u l=5u ng=8
 xn1 n1 v2f s1 vss sg13_lv_nmos w=40u l=5u ng=8
 * cascodes gated by the state node: every drain of a group tracks s1, so DIBL scales the group as a whole
-xkr1 d1 v1 r1 vss sg13_lv_nmos w=12u l=3u ng=4 ; W/L 4: a low VGS leaves the pair 5 UT at the fast corner
-xkp1a g1 v1 p1a vss sg13_lv_nmos w=12u l=3u ng=4
-xkp1b g1 v1 p1b vss sg13_lv_nmos w=12u l=3u ng=4
-xqp1a g1 vdum p1a vss sg13_lv_nmos w=12u l=3u ng=4 ; rescue: off in operation, keeps the positive path alive if v1 collapses
-xqp1b g1 vdum p1b vss sg13_lv_nmos w=12u l=3u ng=4
-xkn1 v1 v1 n1 vss sg13_lv_nmos w=12u l=3u ng=4 ; drains into its own node
+xkr1 d1 v1 r1 vss sg13_lv_nmos w=6u l=3u ng=2 ; W/L 2: 5 UT left for the pair at the fast corner, and 6u of gate-drain overlap tunnels little
+xkp1a g1 v1 p1a vss sg13_lv_nmos w=6u l=3u ng=2
+xkp1b g1 v1 p1b vss sg13_lv_nmos w=6u l=3u ng=2
+xqp1a g1 vdum p1a vss sg13_lv_nmos w=6u l=3u ng=2 ; rescue: off in operation, keeps the positive path alive if v1 collapses
+xqp1b g1 vdum p1b vss sg13_lv_nmos w=6u l=3u ng=2
+xkn1 v1 v1 n1 vss sg13_lv_nmos w=6u l=3u ng=2 ; drains into its own node
 
 * node 2 pairs: +V1 -Vdum, reference V2, all on s2
 xr2 r2 v2f s2 vss sg13_lv_nmos w=40u l=5u ng=8
 xp2 p2 v1f s2 vss sg13_lv_nmos w=40u l=5u ng=8
 xn2 n2 vdum s2 vss sg13_lv_nmos w=40u l=5u ng=8
-xkr2 d2 v2 r2 vss sg13_lv_nmos w=12u l=3u ng=4
-xkp2 g2 v2 p2 vss sg13_lv_nmos w=12u l=3u ng=4
-xqp2 g2 vdum p2 vss sg13_lv_nmos w=12u l=3u ng=4 ; rescue, as on node 1
-xkn2 v2 v2 n2 vss sg13_lv_nmos w=12u l=3u ng=4
+xkr2 d2 v2 r2 vss sg13_lv_nmos w=6u l=3u ng=2
+xkp2 g2 v2 p2 vss sg13_lv_nmos w=6u l=3u ng=2
+xqp2 g2 vdum p2 vss sg13_lv_nmos w=6u l=3u ng=2 ; rescue, as on node 1
+xkn2 v2 v2 n2 vss sg13_lv_nmos w=6u l=3u ng=2
 
 * positive terms, cascoded pMOS mirrors into the nodes
 xmd1 m1 g1 vdd vdd sg13_lv_pmos w=3u l=8u ; 24 um2, keeps the mirror node below 3 % of C
@@ -60,27 +46,28 @@ xmo2 o2 g2 vdd vdd sg13_lv_pmos w=3u l=8u
 xmk2 v2 vcp o2 vdd sg13_lv_pmos w=3u l=3u
 
 * source drivers: d rises when the reference starves and pulls s down
-xfd1 vdd d1 h1 vss sg13_lv_nmos w=0.15u l=10u ; 0.15u/20u in moderate inversion puts d near the drain level of the node terms
-xfh1 h1 d1 e1 vss sg13_lv_nmos w=0.15u l=10u
-xle1 e1 vbnl vss vss sg13_lv_nmos w=4u l=8u ; 50 nA
+xfd1 vdd d1 e1 vss sg13_lv_nmos w=0.15u l=4u ; strong inversion puts d near the drain level of the node terms; at 250 nA a
+* short follower gives that shift, and its 0.6 um2 of channel tunnels a few pA out of d at the fast corner
+xle1 e1 vbnl vss vss sg13_lv_nmos w=20u l=8u ng=5 ; five vbnl units, 250 nA
 xsd1 s1 e1 sa1 vss sg13_lv_nmos w=0.3u l=10u ; sinks the group current; 0.3u/30u needs about 0.3 V, which lifts d1
 xsd1b sa1 e1 sb1 vss sg13_lv_nmos w=0.3u l=10u ; to the drain level of the other terms
 xsd1c sb1 e1 sl1 vss sg13_lv_nmos w=0.3u l=10u
 xsl1 sl1 vbnl vss vss sg13_lv_nmos w=12u l=8u ng=3 ; caps the group at three vbnl units, 60 times Itun: enough for a 0.05 uA trough, and a collapsed state recovers
 xcd1 d1 vss cap_cmim w=7u l=7u ; 75 fF, dominant pole of the driver loop
-xfd2 vdd d2 h2 vss sg13_lv_nmos w=0.15u l=10u
-xfh2 h2 d2 e2 vss sg13_lv_nmos w=0.15u l=10u
-xle2 e2 vbnl vss vss sg13_lv_nmos w=4u l=8u
+xfd2 vdd d2 e2 vss sg13_lv_nmos w=0.15u l=4u
+xle2 e2 vbnl vss vss sg13_lv_nmos w=20u l=8u ng=5
 xsd2 s2 e2 sa2 vss sg13_lv_nmos w=0.3u l=10u
 xsd2b sa2 e2 sb2 vss sg13_lv_nmos w=0.3u l=10u
 xsd2c sb2 e2 sl2 vss sg13_lv_nmos w=0.3u l=10u
 xsl2 sl2 vbnl vss vss sg13_lv_nmos w=12u l=8u ng=3
 xcd2 d2 vss cap_cmim w=7u l=7u
 
-* tuning: idac into the nMOS master, 1/16 copies
-xtm1 idac idac tm1 vss sg13_lv_nmos w=48u l=10u ng=16 ; 16 fingers of the 3u copy
-xtm2 tm1 idac tm2 vss sg13_lv_nmos w=48u l=10u ng=16
-xtm3 tm2 idac vss vss sg13_lv_nmos w=48u l=10u ng=16
+* tuning: idac into the nMOS master under a cascode diode, 1/16 copies; the copy's cascode shares that
+* diode's gate, so master and copy see one drain voltage, which is only a VGS and under 4 UT when hot
+xtmk idac idac tmd vss sg13_lv_nmos w=192u l=3u ng=64 ; 16 times xktp
+xtm1 tmd tmd tm1 vss sg13_lv_nmos w=48u l=10u ng=16 ; 16 fingers of the 3u copy
+xtm2 tm1 tmd tm2 vss sg13_lv_nmos w=48u l=10u ng=16
+xtm3 tm2 tmd vss vss sg13_lv_nmos w=48u l=10u ng=16
 xts1 ks kd ts1 vss sg13_lv_nmos w=1u l=10u ; constant -1 term of node 1, a 1:1 copy of a pMOS tuning copy; 1u/60u
 xts2 ts1 kd ts2 vss sg13_lv_nmos w=1u l=10u ; keeps the diode at 4 UT or more at the fast corner
 xts3 ts2 kd ts3 vss sg13_lv_nmos w=1u l=10u
@@ -96,10 +83,10 @@ xtd5 td4 kd td5 vss sg13_lv_nmos w=1u l=10u
 xtd6 td5 kd vss vss sg13_lv_nmos w=1u l=10u
 xktd kt kt kd vss sg13_lv_nmos w=12u l=3u ng=4
 xkt2 kt2 kt2 kt vss sg13_lv_nmos w=0.3u l=10u ; lifts the pMOS copy's drain near the reference feeds, whose level it must share
-xtp1 kp idac tp1 vss sg13_lv_nmos w=3u l=10u ; feeds the pMOS master
-xtp2 tp1 idac tp2 vss sg13_lv_nmos w=3u l=10u
-xtp3 tp2 idac vss vss sg13_lv_nmos w=3u l=10u
-xktp pm vcp kp vss sg13_lv_nmos w=12u l=3u ng=4
+xtp1 kp tmd tp1 vss sg13_lv_nmos w=3u l=10u ; feeds the pMOS master
+xtp2 tp1 tmd tp2 vss sg13_lv_nmos w=3u l=10u
+xtp3 tp2 tmd vss vss sg13_lv_nmos w=3u l=10u
+xktp pm idac kp vss sg13_lv_nmos w=12u l=3u ng=4
 
 * pMOS master and its copies: reference feeds of both nodes and the replica
 xpm pm0 pm vdd gatlog_core_copy ; 300 um2 each, 0.4 % sigma between replica and core
@@ -117,18 +104,11 @@ xkc4 kt2 vcp pc4 vdd sg13_lv_pmos w=3u l=3u
 xpb vcp vcp vdd vdd sg13_lv_pmos w=1u l=20u ; strong inversion, vcp about 0.4 V below vdd
 xnb vcp vbnl vss vss sg13_lv_nmos w=4u l=8u ; 50 nA
 
-* replica capacitor and its follower
-xcra ramp vss cap_cmim w=57.7u l=57.7u ; Crep equal to C, two plates as on the state nodes
-xcrb ramp vss cap_cmim w=57.7u l=57.7u
-xfra vdd ramp fra vss sg13_lv_nmos w=3u l=10u
-xfrb fra ramp frb vss sg13_lv_nmos w=3u l=10u
-xfrc frb ramp frc vss sg13_lv_nmos w=3u l=10u
-xfrd frc ramp frd vss sg13_lv_nmos w=3u l=10u
-xfre frd ramp fre vss sg13_lv_nmos w=3u l=10u
-xfrf fre ramp frf vss sg13_lv_nmos w=3u l=10u
-xfrg frf ramp frg vss sg13_lv_nmos w=3u l=10u
-xfrh frg ramp rampf vss sg13_lv_nmos w=3u l=10u
-xlr rampf vbnl vss vss sg13_lv_nmos w=4u l=8u
+* replica capacitor, two plates as on the state nodes but 4 % wider: the state nodes carry the cascode
+* gates and mirror drains that the ramp lacks, and with Crep equal to C the trim came out 3 % (band-pass
+* peak) to 6 % (low-pass -90 degrees) low at tt
+xcra ramp vss cap_cmim w=60.1u l=57.7u
+xcrb ramp vss cap_cmim w=60.1u l=57.7u
 
 * precharge T-switches to vpre
 xpi prechb precharge vdd vdd sg13_lv_pmos w=0.5u l=0.13u
@@ -145,16 +125,27 @@ xs2bp t2 prechb vpre vdd sg13_lv_pmos w=0.5u l=0.5u
 xs2c t2 prechb vpre vss sg13_lv_nmos w=0.5u l=0.5u
 .ends gatlog_core
 
-* tuning copy, 3u x 100u as ten segments with their own mismatch draws
+* tuning copy, ten 3u/10u units in parallel, each its own mismatch draw; short and wide, so that the
+* weak-inversion channel holds little charge and the gates on pm tunnel a few pA at the fast corner
 .subckt gatlog_core_copy d g s
-xa d g a s sg13_lv_pmos w=3u l=10u
-xb a g b s sg13_lv_pmos w=3u l=10u
-xc b g c s sg13_lv_pmos w=3u l=10u
-xd c g e s sg13_lv_pmos w=3u l=10u
-xe e g f s sg13_lv_pmos w=3u l=10u
-xf f g h s sg13_lv_pmos w=3u l=10u
-xg h g i s sg13_lv_pmos w=3u l=10u
-xh i g j s sg13_lv_pmos w=3u l=10u
-xi j g k s sg13_lv_pmos w=3u l=10u
-xj k g s s sg13_lv_pmos w=3u l=10u
+xa d g s s sg13_lv_pmos w=3u l=10u
+xb d g s s sg13_lv_pmos w=3u l=10u
+xc d g s s sg13_lv_pmos w=3u l=10u
+xd d g s s sg13_lv_pmos w=3u l=10u
+xe d g s s sg13_lv_pmos w=3u l=10u
+xf d g s s sg13_lv_pmos w=3u l=10u
+xg d g s s sg13_lv_pmos w=3u l=10u
+xh d g s s sg13_lv_pmos w=3u l=10u
+xi d g s s sg13_lv_pmos w=3u l=10u
+xj d g s s sg13_lv_pmos w=3u l=10u
 .ends gatlog_core_copy
+
+* follower: a 1u x 30u device at 50 nA, on a bootstrapped drain
+.subckt gatlog_core_follower vdd vss in out vcp vbnl
+xboot boot vcp vdd vdd sg13_lv_pmos w=2u l=20u ; about 100 nA
+xlift vss in boot vdd sg13_lv_pmos w=2u l=1u ; boot one VSG over in: the gate-drain overlap then tunnels a fraction of a pA
+xa boot in fa vss sg13_lv_nmos w=1u l=10u ; W/L of the former 3u x 80u for the same shift, with a ninth of its
+xb fa in fb vss sg13_lv_nmos w=1u l=10u ; channel charge: 3u x 80u tunnelled 0.16 nA out of the node at the fast corner
+xc fb in out vss sg13_lv_nmos w=1u l=10u
+xload out vbnl vss vss sg13_lv_nmos w=4u l=8u ; 50 nA vbnl unit
+.ends gatlog_core_follower

@@ -155,13 +155,15 @@ Three further cases on the plan, numbered 1 to 3, were taken with this first cut
      - The sink cap and the rescue cascodes let a collapsed state recover in the circuit. A plain
        DC operating-point search in ngspice can still fail, so the benches take the operating
        point after a 10 ms pseudo-transient and check both expander bias currents.
-     - Recovery test after a 1 uA peak at 700 Hz with precharge low, at every corner, pending.
+     - Recovery bench (1.1 uA peak tones at 0.71 f0 and at f0, precharge low), row recovery at
+       every corner; see finding S5 below.
    * - 2
      - With the code frozen, f0 = Itun/(2 pi n UT C) falls as 1/T. A trim at 27 C followed by
        operation at 70 C lowers f0 by 12.5 %. The DAC is fed from ibias, which the benches hold
        constant over temperature.
-     - Not fixed. The tuning current needs a PTAT reference.
-     - A run that trims at 27 C and measures f0 at 0 C and 70 C, pending.
+     - The DAC reference line is now mirrored from the iptat input, so Itun follows T. The drift
+       of the tuning chain itself is still open (finding S2 below).
+     - Drift bench, rows f0_drift and f0_drift_mismatch.
    * - 3
      - Run A found a code without checking the core, and run B could reach a fresh, good
        operating point, so a core latched during the trim would go unnoticed.
@@ -169,3 +171,127 @@ Three further cases on the plan, numbered 1 to 3, were taken with this first cut
        released the core from precharge. Runs B and C check the same currents. The startup
        bench holds precharge through the supply ramp and times settling from its release.
      - Trim bench at every corner and startup bench (2.6 ms at tt, 1.6 ms after the release).
+   * - 4
+     - The vlg regulator is a feedback loop with a 0.6 pF dominant pole and a load that moves
+       from about 2 to 7 uA, and no bench showed its stability.
+     - The stability bench now cuts the regulator loop and measures it at input DC of 0.05 and 2
+       times the class-A bias, which moves its sink current from 2.4 to 6.5 uA: 81 to 86 degrees
+       at tt and slow. The plan's 7 uA end is not reached by the input DC alone.
+     - Stability bench, row stability.
+
+Third review
+------------
+
+The findings below were made on the first whole circuit, by reading its netlists and waveforms and
+by running the trim bench outside the sign-off runs, and S1 to S5 by the second round of Design
+review of the gatlog plan. Figures are from the schematic unless the extracted core is named. The
+sign-off figures of the last whole run are in the README.
+
+.. list-table:: Findings on the first circuit
+   :header-rows: 1
+   :widths: 5 30 12 35 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - The core's own mismatch, which the replica does not see, moved the tt trim from 965 to
+       1055 Hz over 8 samples and f0 before trim by 8 % sigma.
+     - Breaks f0_mismatch
+     - The share of each device group is measured on 50 samples each (Mismatch shares of f0),
+       which names the groups to resize. Resizing has not been done.
+     - Row f0_mismatch at every corner; the share table.
+   * - 2
+     - The band-pass peak and the low-pass -90 degree point differ by 2.9 % at tt.
+     - Costs margin
+     - Not fixed. The ratio of the low-pass to the band-pass response shows 3.1 degrees of excess
+       lag in the node-2 integrator at 1 kHz at the slow corner, which matches the follower poles
+       (about 50 kHz) and the positive-term mirror pole (about 54 kHz) together. Crep is 4 % larger
+       than C, which balances the state nodes' extra parasitics and centres the two figures on the
+       window at tt and slow, but the split itself remains.
+     - Trim bench, f0_bp_hz and f0_lp_hz.
+   * - 3
+     - At ff, 70 C and 1.1 V the trim gave 1417 Hz and THD was 1.44 %; at tt, 0 C with bcs
+       passives and ibias x1.1 the code fell to 10.
+     - Breaks f0 and thd at a corner
+     - THD is met at fast (0.30 %) after the ORA compensation. The fast corner still trims to code
+       0: the nMOS master of the tuning chain sits at 1.6 UT and its copy carries 1/10.7 of the
+       DAC current against 1/16 (Design failures, Tuning master at the fast corner). The crossing
+       runs have not been made.
+     - Trim and thd benches at every corner.
+   * - 4
+     - Mismatch moves an expander's bias by up to 25 %, which stops the trim bench at its 10 %
+       check and leaves DC at a DC-free output.
+     - Breaks f0_mismatch
+     - The share table gives the spread of both expander biases for each group. No resize yet.
+     - Rows f0_mismatch and f0_drift_mismatch, which run the 10 % check on every sample.
+   * - 5
+     - The trim bench stopped with a timestep too small at node ibias in five of six slow samples,
+       because an ideal current drove the ibias diode.
+     - Breaks every row at slow
+     - ibias and iptat are Norton sources (benches/supply.inc). A B-source current for iptat
+       stopped the operating point, so iptat is a linear source controlled by a node at
+       T/300.15 K. The operating points try gmin stepping before the pseudo-transient, and runs B
+       and C of the trim start from the end of run A.
+     - Every bench at every corner; rows f0_mismatch at slow.
+   * - 6
+     - The vlg regulator loop had no stability run.
+     - Unknown margin
+     - Same as case 4 above.
+     - Stability bench.
+   * - 7
+     - dc_table did not reject a latched operating point, and the checks inside the deck benches
+       had no test with a known answer.
+     - Check could pass wrongly
+     - dc_table is a command bench whose drain-voltage and leakage arithmetic is in
+       scripts/optable.py with unit tests, and which fails unless both expander biases are within
+       10 %. The settling check of the startup deck still has no unit test.
+     - tests/test_optable.py; dc_table at every corner.
+   * - 8
+     - The target pair had 14,400 um2 of gate against an offset budget that needs a few hundred.
+     - Costs area
+     - The pair is now 1 and 8 core devices (1,800 um2, 0.29 mV sigma). A trim at the slow corner
+       gave 918.09 Hz with the small pair and 918.12 Hz with the large one, so the core's
+       geometry is not needed.
+     - Trim bench at slow, two runs.
+   * - 9
+     - gatlog_comparator.spice had no title line, used ``$`` comments and labelled twenty stack
+       devices one by one.
+     - Style
+     - Brought to the style of the other blocks without a change to its devices.
+     - Reading the file.
+   * - S1
+     - Leakage equal on the replica and the state nodes does not cancel; the 240 um2 followers drew
+       114 pA at ff, 70 C.
+     - Breaks f0 at fast
+     - Followers at a ninth of the channel charge with a bootstrapped drain, pMOS-only replica
+       switches, a short source-driver follower. The state nodes still leak about 50 pA at the
+       fast corner, and the DAC output leaks 1.6 % of its current.
+     - dc_table rows leakage and line_leakage at every corner.
+   * - S2
+     - After a 27 C trim the ratio errors that the trim removed come back scaled by T0/T.
+     - Breaks f0 over temperature
+     - iptat feeds the DAC reference. The drift bench found the core current rising 16 % more than
+       Itun from 0 to 70 C at tt, from the tuning master's low drain voltage; that fix is open.
+     - Drift bench, rows f0_drift and f0_drift_mismatch.
+   * - S3
+     - A diode lifted by a follower is a two-pole loop, and none was in the stability list.
+     - Breaks stability
+     - The dummy now has its own follower for its gate and a matched one for the core gates, with
+       2 pF across its follower; the low target leg has 2 pF on its drain. The bench cuts the
+       dummy, both target legs (with and without Crep) and the regulator. The dummy's cut shows a
+       loop gain of -180 degrees at DC, so it gives no margin yet.
+     - Stability bench.
+   * - S4
+     - Group budgets near 1 % add to 2 % for the core loop, and 8 samples know a sigma to 27 %.
+     - Breaks f0_mismatch
+     - Share table on 50 samples per group (Mismatch shares of f0).
+     - The share table.
+   * - S5
+     - A 700 Hz tone never collapses node 1, and the code at other corners moves f0.
+     - Recovery could pass with a latch
+     - The recovery bench measures its own f0 by .ac and applies 1.1 uA peak tones at 0.71 f0 and
+       at f0, 20 ms each, checking both expander biases after each.
+     - Recovery bench, row recovery (0.44 to 0.90 ms on the schematic in development runs).

@@ -108,6 +108,63 @@ Transient steps at the slow corner
   (1 pA at 1 V, against nA currents). In the last whole run five of the six slow mismatch samples
   of the trim still stopped with a timestep too small during run A; this failure is open.
 
+Gate current of the followers
+  The 3u x 80u state and replica followers (eight 3u/10u segments at 50 nA, moderate inversion)
+  tunnelled 0.16 nA from their gates into the channel at ff and 70 C, 7 % of Itun, and the whole
+  dc_table leakage figure was 0.2 nA on v1, v2 and the ramp. The overlap to a drain at vdd was a
+  small part of it. The followers are now 1u x 30u at the same W/L, so the shift is unchanged with
+  a ninth of the channel charge, and their drains ride one pMOS VSG above the gate. The fast-corner
+  leakage fell to about 50 pA on the state nodes and 34 pA on the ramp, still above the 20 pA row.
+  A weak-inversion input stage ahead of a level-shifting diode drew under 2 pA, but added a
+  threshold to the shift at the slow corner, where the state nodes and the low target leg rose to
+  0.97 V and the ramp ran into the supply, so that version was taken out.
+
+Switches on the ramp
+  At the fast corner the on nMOS of each replica transmission gate tunnelled about 0.12 nA into the
+  ramp, and with integrate high the dump node had no current and fell to 57 mV, so the two off
+  nMOS switches towards it leaked 0.41 nA each. The ramp received 2.21 nA of a 2.97 nA copy, and
+  the fast corner trimmed 34 % high. Every replica switch is now a pMOS, whose gate at vdd holds
+  it off by 0.5 V or more and whose on state puts only the ramp level across the oxide.
+
+Source-driver follower
+  The 0.15u/20u follower from d to the sink gates tunnelled 37 pA out of d at the fast corner,
+  where d carries Itun into the reference device. A weak-inversion follower with a diode under it
+  added a threshold, and at the slow corner d ran into the supply and the low-pass expander latched
+  at 0.15 uA. The follower is now 0.15u/4u at 250 nA, the same shift with a sixth of the channel.
+
+Lifted dummy
+  A cascode cannot lift a diode's drain above its own gate, so a cascoded dummy kept its drain at
+  its VGS. The dummy's drain is now held on the common level by a cascode gated by vcg, and its gate
+  is one follower below the cascode's drain, with a matched second follower for the core gates.
+  vcg sits 0.1 V higher through a 0.5 MOhm rhigh, which gives every log-domain drain 5 UT at the
+  fast corner.
+
+Tuning master at the fast corner
+  The diode-connected nMOS master of the tuning copies sat at 46 mV (1.6 UT) at ff and 70 C, while
+  its copy had 0.5 V of drain, and the copy carried 1/10.7 of the DAC current against 1/16 (1/13.8
+  at tt). The drift bench found the core current rising 16 % more than Itun from 0 to 70 C. A
+  cascode diode over the master, whose gate also drives the copy's cascode, left the master in the
+  same place, because the wide cascode has almost no VGS when hot. A master gated by a follower of
+  its drain, with a 15 pF dominant pole, reached 0.27 V of drain at the fast corner, but the
+  operating-point search then failed at tt, and that version was taken out. This failure is open.
+
+Operating point
+  A B-source current for iptat stopped the pseudo-transient operating point with a timestep too
+  small, reported at node ibias, even when its expression was a constant. iptat is now a linear
+  source controlled by a node at T/300.15 K. The pseudo-transient from zero still stopped at some
+  codes and corners, so the benches try gmin stepping first, and runs B and C of the trim start
+  Newton from the node voltages at the end of run A.
+
+Comparator trip in run A
+  With a 10 us step limit, run A at the fast corner stopped with a timestep too small as the
+  comparator tripped during the first integration. A 2 us limit gets through, at about a quarter
+  more run time.
+
+Target pair size
+  The target pair was cut from 64 and 8 core devices to 8 and 1 at the same currents. The
+  whole-circuit trim at the slow corner gave 918.09 Hz with the small pair and 918.12 Hz with the
+  large one, so the pair is now sized from its offset budget.
+
 ORA
 ---
 

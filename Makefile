@@ -77,7 +77,7 @@ $(GDS): layout/gatlog_core.py
 doc/gatlog_core_layout.png: layout/plot_layout.py build/gds/gatlog_core.gds
 	klayout -zz -r $<
 
-# share of each device group in the mismatch spread of f0, for doc/mismatch.rst; about an hour at -j 2
+# share of each device group in the mismatch spread of f0, for doc/mismatch.rst; about 100 minutes at -j 2
 .PHONY: mismatch
 mismatch:
 	$(PYTHON) scripts/mismatch_share.py

@@ -200,8 +200,10 @@ sign-off figures of the last whole run are in the README.
      - The core's own mismatch, which the replica does not see, moved the tt trim from 965 to
        1055 Hz over 8 samples and f0 before trim by 8 % sigma.
      - Breaks f0_mismatch
-     - The share of each device group is measured on 50 samples each (Mismatch shares of f0),
-       which names the groups to resize. Resizing has not been done.
+     - The share of each device group was measured on 50 samples each (Mismatch share of f0):
+       at tt the core pairs give 0.85 % sigma, the positive-term mirrors 1.15 % and the tuning
+       copies 1.47 %, against about 0.25 % a group; followers, constant term and source drivers
+       stay under 0.1 %. Resizing the pairs and mirrors has not been done.
      - Row f0_mismatch at every corner; the share table.
    * - 2
      - The band-pass peak and the low-pass -90 degree point differ by 2.9 % at tt.
@@ -225,7 +227,9 @@ sign-off figures of the last whole run are in the README.
      - Mismatch moves an expander's bias by up to 25 %, which stops the trim bench at its 10 %
        check and leaves DC at a DC-free output.
      - Breaks f0_mismatch
-     - The share table gives the spread of both expander biases for each group. No resize yet.
+     - The share table gives the spread of both expander biases for each group: the mirrors move
+       the low-pass bias by up to 11.5 % on their own and all groups together by up to 15.7 %. No
+       resize yet.
      - Rows f0_mismatch and f0_drift_mismatch, which run the 10 % check on every sample.
    * - 5
      - The trim bench stopped with a timestep too small at node ibias in five of six slow samples,
@@ -287,7 +291,8 @@ sign-off figures of the last whole run are in the README.
    * - S4
      - Group budgets near 1 % add to 2 % for the core loop, and 8 samples know a sigma to 27 %.
      - Breaks f0_mismatch
-     - Share table on 50 samples per group (Mismatch shares of f0).
+     - Share table on 50 samples per group (Mismatch share of f0); six of the nine groups and all
+       groups together were run, the reference, input side and cascodes were not.
      - The share table.
    * - S5
      - A 700 Hz tone never collapses node 1, and the code at other corners moves f0.

@@ -24,7 +24,20 @@ bias from 1 uA over the samples, in %; it includes the +2.7 % (BP) and +2.1 % (L
 shows without mismatch. The budget is the sigma of f0 in %. A count in parentheses gives the samples
 that reached an f0, where fewer than 50 did.
 
-@TABLE@
+============  ========================================================  =======  =====  =======  =======  ========  =================  ===
+Group         Devices                                                   f0 BP    f0 LP  Bias BP  Bias LP  Bias max  Budget             Met
+============  ========================================================  =======  =====  =======  =======  ========  =================  ===
+pairs         core xr1, xp1a, xp1b, xn1, xr2, xp2, xn2                  0.854    0.872  1.11     1.93     6.9       0.25               no
+cascodes      core xkr1, xkp1a, xkp1b, xqp1a, xqp1b, xkn1 and node 2's  not run                                     0.25
+followers     inside core xf1, xf2, xfr, xfl                            0.015    0.012  0.01     0.01     2.8       0.25               yes
+mirrors (48)  core xmd1, xmc1, xmo1, xmk1 and node 2's                  1.151    1.152  2.29     4.34     11.5      0.25               no
+constant      core xts1-6, xtd1-6, xkts, xktd, xkt2                     0.017    0.082  0.01     2.08     6.9       0.25               yes
+drivers       core xfd1, xle1, xsd1, xsd1b, xsd1c, xsl1 and node 2's    0.015    0.016  0.00     0.02     2.7       0.25               yes
+tuning        core xpm, xpc1-4, xkpm, xkc1-4, xtm1-3, xtp1-3, xktp      1.468    1.453  0.00     0.50     3.0       1, with reference  no
+reference     gatlog_dac; gatlog_bias xntk, xnt, xndk, xnd, xpd         not run                                     1, with tuning
+input         gatlog_compressor, gatlog_ora, gatlog_expander            not run                                     none of its own
+all           every leaf device                                         2.140    2.148  4.32     5.74     15.7      none before trim   -
+============  ========================================================  =======  =====  =======  =======  ========  =================  ===
 
 Without mismatch the circuit gives f0 = 1119.3 Hz (BP) and 1076.6 Hz (LP) at this code, and the mean
 over the samples of every group is within 0.3 % of that.
@@ -38,12 +51,14 @@ which holds the expanders themselves, was not run.
 Run
 ---
 
-The table was made by::
+``make mismatch`` runs ``scripts/mismatch_share.py`` over every group, which takes about 100 minutes at
+-j 2. The table was made by::
 
-    make mismatch
+    python3 scripts/mismatch_share.py all pairs followers mirrors constant drivers tuning reference input cascodes
 
-which runs ``scripts/mismatch_share.py``. For each group the script writes the netlist copies and a
-private configuration into build/mismatch/GROUP/ and runs::
+stopped by hand after group tuning, so reference, input and cascodes were not run. Input checks were
+added to the script afterwards; it writes the same netlist copies for the groups above. For each group
+the script writes the netlist copies and a private configuration into build/mismatch/GROUP/ and runs::
 
     signoff sim build/mismatch/GROUP/gatlog.toml open_loop --corner tt --schematic --samples 50 -j 2 --out build/mismatch/GROUP/run
 
@@ -59,7 +74,9 @@ files in the order of the configuration as the script computes it, is
 c83e044bea003e39e5db19b32cf22458b2be7b7267e7b52ee42a529e4f2ecb1a; gatlog_core.spice alone was
 824d8b97ab4c8e41257abd1308793469a9157c65903e1dcee255da43cd7baace. This state has the followers of
 three 1u/10u devices in series and the tuning master xtm1 to xtm3 without a cascode diode. The core
-and the target were changed again while the groups ran, and those changes are not in this table.
+and the target were changed again while the groups ran, and those changes are not in this table. This
+state was never committed: the commit that followed differs from it in gatlog_bias.spice,
+gatlog_core.spice and gatlog_target.spice.
 
 The study deck differs from the open_loop bench in two ways. Every run starts from the operating point
 without mismatch, given to ngspice as a nodeset, with a plain Newton step ahead of optran's stepping.
@@ -100,8 +117,19 @@ the mirror node, whose −Cm pole limits it, so larger mirrors need one of the o
 positive terms in gatlog architecture, section Core (terms that need no mirror, a mirror diode node at
 low impedance, or a −Cm copied into the replica).
 
-@DRIVERS@
+The tuning copies alone give 1.47 %, above the 1 % that the whole iptat-to-Itun chain may take, and
+the DAC and its reference (group reference) were not run. The formula puts the largest part in the
+nMOS copy xtp1 to xtp3 that feeds the pMOS master: 90 um² in all, about 1.3 % (0.41 mV), against
+0.4 % for each 300 um² pMOS copy and 0.33 % for the 1440 um² master xtm1 to xtm3. This split is
+computed, not measured. Four times the area of xtp1 to xtp3 (about 360 um²) would bring that part near
+0.65 %, and the master grows with it to keep the 16:1 ratio. Whether the chain then meets 1 % depends
+on the reference group.
 
-With every group on, f0 spreads by 2.14 % before trim. The pairs and the mirrors together give
-1.43 % as a root sum of squares, so the groups not run (cascodes, the tuning chain, the input side and
-the remaining bias lines) hold the rest.
+The followers, the constant term and the source drivers stay below 0.1 % and meet their budgets.
+
+With every group on, f0 spreads by 2.14 % before trim. The pairs, the mirrors and the tuning copies
+give 2.05 % as a root sum of squares, and the followers, the constant term and the drivers add almost
+nothing. The remaining 0.6 % (root sum of squares) lies in the groups not run: the cascodes, the DAC
+and its reference, the input side and the devices in no group (the other bias lines, the cascode bias
+of the core, the precharge switches, the target, the replica and the comparator). The trim removes
+the share of the tuning chain at the trim temperature, and the core-loop groups stay.

@@ -1,12 +1,6 @@
-"""Share of each device group in the mismatch spread of f0 before trim (design time, never run by CI).
-
-Each group gets a copy of the leaf netlists in build/mismatch/GROUP/ in which every other MOS, capacitor
-and resistor instance carries mm_ok=0, a configuration that points the schematics there, and its own
-open_loop run over signoff's mismatch samples at tt.
-"""
+"""Share of each device group in the mismatch spread of f0 before trim, at design time."""
 
 import argparse
-import csv
 import fnmatch
 import hashlib
 import json
@@ -232,7 +226,6 @@ def read_run(folder):
 
 
 def nominal(folder):
-    figures = {}
     run = folder / "run" / "spec" / "open_loop" / "tt"
     texts = [(run / name).read_text() for name in ("run.log", "post.log") if (run / name).exists()]
     figures = read_figures(*texts)

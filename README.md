@@ -10,82 +10,103 @@ approximation sets the tuning current so that a replica integrator, charged for 
 centre at ln64/(2πT) independently of capacitance, slope factor and temperature.
 
 Every block is a hand-written SPICE subcircuit at transistor level on the kit's sg13_lv devices, cap_cmim
-and rhigh. The trim logic is SystemVerilog and runs in ngspice through d_cosim, with kit standard cells at
-transistor level between the logic and the analog pins.
+and rhigh. The core is drawn in KLayout from the kit's PCells (layout/gatlog_core.py), and every bench
+simulates its extraction. The trim logic is SystemVerilog and runs in ngspice through d_cosim, with kit
+standard cells at transistor level between the logic and the analog pins. The tuning current is
+mirrored from iptat, a current proportional to absolute temperature, so that Itun/(n·UT) and f0 hold
+after the freeze; the rest of the circuit runs on ibias.
 
 ```
- ibias ─► bias ─► vbp, vbnl, vbpd, vcg lines and vlg (log-domain ground, about 0.14 V)
+ ibias ─► bias ─► vbp, vbnl, vcg lines and vlg (log-domain ground, about 0.15 V)
+ iptat ─► bias ─► vbpd (DAC reference)
  in ──► compressor + ORA ── vin ─┐
         dummy ── vdum ───────────┼─► core: C1, C2, followers, cascoded pairs ── v1f ─► expander ─► bp
                                  │                                          └─ v2f ─► expander ─► lp
  code[5:0], half ─► dac ─► idac ─► tuning copies ─► irep
                                                      ▼
-                  replica: Crep, T-switches ── ramp ─► follower ─► comparator ─► cmp ─► trim logic
+                  replica: Crep, pMOS T-switches ── ramp ─► follower ─► comparator ─► cmp ─► trim logic
                   target pair ── vlohi (ramp start), vhi (threshold) ──────┘              │
                   code, half, integrate, ramp_reset, trim_en, precharge ◄─────────────────┘
 ```
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) and was made by the whole
-`signoff run signoff/gatlog.toml` in a clean clone (`bash .ci/run`), which ended SIGNOFF OPEN. The
-same benches run one at a time with `signoff sim signoff/gatlog.toml BENCH --corner CORNER --samples 0`.
-"tt", "slow" and "fast" are the corners of the specification (tt 1.2 V 27 C; ss 1.1 V 0 C with wcs
-passives and ibias ×0.9; ff 1.3 V 70 C with bcs passives and ibias ×1.1).
+Every figure below was made by the whole sign-off run of both configurations (`make signoff`, that is
+`signoff run signoff/gatlog.toml` and `signoff run signoff/gatlog_core.toml`) on commit 57aedac, whose
+circuits, benches and layout are those of this commit, on 6 of the 8 cores. In both the core is
+simulated from its extracted layout (capacitance only) and every other block from its schematic.
+The run ended SIGNOFF FAIL only on the rows and the fault that signoff/pending now lists, so the same
+run ends SIGNOFF OPEN with this list. "tt", "slow" and "fast" are the corners of the specification (tt
+1.2 V 27 C; ss 1.1 V 0 C with wcs passives and ibias x0.9; ff 1.3 V 70 C with bcs passives and ibias
+x1.1). The same benches run one at a time with `signoff sim signoff/gatlog.toml BENCH --corner CORNER`.
 
 | Figure | Bench | tt | slow | fast | Limit |
 |---|---|---|---|---|---|
-| f0 after trim, worse of band-pass peak and low-pass −90° (Hz) | trim | 982.4 | 947.5 | 1339.4 | 950 to 1050 |
-| band-pass peak / low-pass −90° (Hz) | trim | 1010.8 / 982.4 | 972.7 / 947.5 | 1339.4 / 1288.0 | |
-| q_bp | trim | 0.986 | 1.000 | 0.992 | |
-| trim code | trim | 24 | 35 | 13 | |
-| f0 at the fixed code 24 before trim (Hz) | trim, run C | 982.4 | 813.1 | 1522.7 | reported |
+| f0 after trim, worse of band-pass peak and low-pass -90 degrees (Hz) | trim | 1028.7 | 1036.4 | 1337.9 | 950 to 1050 |
+| band-pass peak / low-pass -90 degrees (Hz) | trim | 1028.7 / 985.1 | 1036.4 / 994.2 | 1337.9 / 1268.7 | |
+| q_bp | trim | 1.014 | 1.008 | 1.039 | |
+| trim code | trim | 24 | 41 | 0 | |
+| f0 at the fixed code 24 before trim (Hz) | trim, run C | 1028.7 | 790.7 | 1781.5 | reported |
+| f0 after trim, 6 mismatch samples (Hz) | trim | 1028 to 1040, two samples stop in run C | 971 to 1037, one sample stops in run C | 1317 to 1361 | 950 to 1050 |
 | clock cycles from reset release to frozen code | trim | 14.489 | 14.489 | 14.489 | at most 16 |
-| supply current during and after the trim (uA) | trim | 7.60 | 6.75 | 8.66 | at most 20 at tt |
-| f0 at the fixed code, 0 C / 70 C (Hz) | open_loop | 1077.1 / 1034.9 | 813.1 / 729.6 | 1358.9 / 1522.7 | reported |
-| THD, 500 nA peak at 200 Hz, low-pass (%) | thd | 0.36 | 0.37 | 1.44 | at most 1 |
-| dynamic range, 100 Hz to 10 kHz, .noise estimate (dB) | noise | 46.9 | | | at least 55 at tt |
-| least phase margin, compressor and source-driver loops (deg) | stability | 32.2 | no figure | 71.4 | at least 45 |
-| settling after the supply ramp from 0 V (ms) | startup | 2.63 | 2.90 | 2.13 | at most 5 |
-| least drain voltage of the exponential devices (UT) | dc_table | 5.94 | 9.02 | 2.82 | at least 5 (own row) |
+| supply current during and after the trim (uA) | trim | 8.83 | 7.63 | 10.13 | at most 20 at tt |
+| f0 at the fixed code, 0 C / 70 C (Hz) | open_loop | no operating point / 1158.3 | 790.7 / 819.3 | 1286.4 / 1781.3 | reported |
+| THD, 500 nA peak at 200 Hz, low-pass (%) | thd | 0.43 | 0.49 | 0.35 | at most 1 (stretch 0.5) |
+| dynamic range, 100 Hz to 10 kHz, .noise estimate (dB) | noise | no operating point | | | at least 55 at tt |
+| least phase margin of all loops (deg) | stability | no figure | no figure | no figure | at least 45 |
+| settling after the supply ramp from 0 V (ms) | startup | 2.55 | 2.34 | 1.98 | at most 5 |
+| recovery after 1.1 uA peak tones at 0.71 f0 and f0 (ms) | recovery | 0.69 | 0.91 | 0.40 | at most 5 (own row) |
+| f0 trimmed at one end of 0 to 70 C and kept at the other (Hz) | drift | no figure | no figure | 1556.9 | 950 to 1050 (own row) |
+| least drain voltage of the exponential devices (UT) | dc_table | 8.74 | 11.51 | 5.57 | at least 5 (own row) |
+| largest leakage into an Itun node (pA) | dc_table | 10.4 | 4.0 | 47.0 | at most 20 (own row) |
+| largest leakage into the DAC output or a target leg (% of its current) | dc_table | 0.16 | 0.03 | 1.59 | at most 1 (own row) |
 | comparator offset sigma, 20 samples (mV) | comparator | 0.280 | | | reported |
 
-The tt trim is met. At slow the low-pass −90° point sits 0.25 % under the limit. The misses, with
-their causes, are listed in signoff/pending, which `make test` prints: f0 at slow and fast, the
-mismatch samples, THD at fast, the dynamic range (below the bound of this architecture), the
-compressor loop's phase margin at 2 uA, the node-2 source driver at 0.05 uA at slow, and the drain
-voltage of the vlg-sourced devices at fast.
+The core as drawn passes DRC with the kit's KLayout deck and matches its schematic in LVS (Magic and
+netgen). Its configuration signoff/gatlog_core.toml holds the drawn core to f0 after trim at every
+corner, with the other blocks from their schematics. The picture of the layout is
+doc/gatlog_core_layout.png, made by `make doc/gatlog_core_layout.png`.
+
+f0 is met at tt and slow. The fast corner trims to the bottom of the DAC range, because the tuning
+master's copy ratio moves from 1/16 to 1/10.7 when hot. The misses, with their causes, are listed in
+signoff/pending, which `make test` prints.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It judges
-every row of the specification at each corner; only a last line of SIGNOFF PASS means signed off. Until
-every row is met its run ends SIGNOFF OPEN, with the misses listed in signoff/pending.
+every row of the specification at each corner in two configurations: signoff/gatlog.toml (kind models,
+the whole circuit with the drawn core extracted) and signoff/gatlog_core.toml (kind analog, DRC, LVS and
+f0 after trim of the drawn core). Only a last line of SIGNOFF PASS means signed off. Until every row is
+met a run ends SIGNOFF OPEN, with the misses listed in signoff/pending.
 
 ## Use
 
-On a machine with the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Icarus Verilog and `signoff`, two
-commands do all set-up:
+On a machine with the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Icarus Verilog, KLayout and
+`signoff`, two commands do all set-up:
 
 | Command | What it does |
 |---|---|
-| `make` | builds the trim logic and runs the whole-circuit trim at tt, then prints the code and f0 |
-| `make test` | unit tests of the measurement code, the trim-logic tests in Icarus and ngspice, the lock check and the whole `signoff run`, then prints signoff/pending |
+| `make` | builds the trim logic and the core's GDS, runs the whole-circuit trim at tt, then prints the code and f0 |
+| `make test` | unit tests of the measurement code, the trim-logic tests in Icarus and ngspice, the lock check and the whole `signoff run` of both configurations, then prints signoff/pending |
+| `make mismatch` | the design-time study of each device group's share of the f0 spread (Mismatch share of f0), about 100 minutes on 2 cores; not part of CI |
 
 `.ci/run` checks the tools, installs numpy if it is missing, and runs `make test`.
 
-Run times on this machine (8 cores): one whole-circuit trim run at the slow corner took 138 s of wall
-time on one thread (`signoff sim signoff/gatlog.toml trim --corner slow --samples 0`), and the whole
-`bash .ci/run` (`make test` with the whole `signoff run`) took 302 s, 328 s and 343 s in the last three runs.
+Run times on this machine (8 cores, 6 given to signoff): one whole-circuit trim at the slow corner with the
+extracted core takes about 6 minutes on one thread, and the whole sign-off run of both configurations took
+about 63 minutes, of which 57 went to the models configuration. That is over the 30 minutes that CI aims
+at; the drift bench (two trims and four operating points a run, nine runs) and the 21 trim runs take most of
+it.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one subcircuit a block, and the top level gatlog.spice |
+| layout/ | the KLayout script of the drawn core and the script of its picture |
 | rtl/ | the trim logic and its d_cosim wrapper |
 | benches/ | ngspice decks and command benches; fixed_code.inc holds the tt trim code |
-| scripts/ | measure.py, the measurement code that benches use, and ngrun.py, which runs ngspice for the command benches |
+| scripts/ | the measurement code that benches use (measure.py, optable.py, recovery.py), ngrun.py, which runs ngspice for the command benches, and the design-time mismatch study |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests of measure.py and the trim-logic tests |
-| doc/ | design review, failure notes, dynamic range and the recorded attempts |
+| doc/ | design review, failure notes, dynamic range, mismatch shares, the recorded attempts and the layout picture |

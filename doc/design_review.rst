@@ -21,7 +21,7 @@ marked pending has not been made.
        can latch.
      - Breaks f0
      - Every exponential core device has a cascode. Each state node drives the pair gates through
-       a matched down-shifting nMOS follower (3u x 80u at 50 nA), so a negative term drains into
+       a matched down-shifting nMOS follower (1u x 30u at 50 nA), so a negative term drains into
        its node across the follower shift plus the reference VGS, about 0.3 V at tt. Compressor,
        dummy and expanders have their sources on vlg, and the ORA common-gate input is biased
        from vlg.
@@ -34,7 +34,8 @@ marked pending has not been made.
        acts as -Cm. Large mirrors move the band-pass peak to 1348 Hz or oscillate.
      - Breaks f0
      - Positive terms go through cascoded pMOS mirrors of 3u/8u, which keep the mirror node
-       small. Cm is not copied into the replica balance. Crep equals C. An 8 % error at tt that
+       small. Cm is not copied into the replica balance; Crep is 4 % larger than C, which
+       balances the state nodes' extra parasitics (finding 2 below). An 8 % error at tt that
        first looked like a core effect came from the target pair (R3 and Design failures, section
        Trim fast at tt).
      - Trim bench in the whole sign-off run: at tt a band-pass peak of 1010.8 Hz, a low-pass
@@ -44,12 +45,13 @@ marked pending has not been made.
      - A target pair at IC 0.1 adds a moderate-inversion term (+2.3 to +2.9 % on f0), and equal
        source levels do not give an equal slope factor (+0.4 to +0.9 %).
      - Costs margin
-     - The target pair is made of 8 and 64 core devices at a current ratio of 8, so its
-       geometric-mean density equals the core's. Its sources sit on their own diode-held node near
-       the core source level. Both sides drive their gates through followers matched to the state
-       followers, so neither device sits at its own VGS (as a plain diode the high side had 0.8 UT
-       of drain voltage at the fast corner). It has its own reference current, which trim_en
-       switches off.
+     - The target pair is made of 1 and 8 core devices at a current ratio of 8, sized from its
+       offset budget (finding 8 below), so its geometric-mean density is about 8 times the
+       core's. Its sources sit on their own diode-held node near the core source level. Both sides
+       drive their gates through followers, the low side through one matched to the replica
+       follower in the core, so neither device sits at its own VGS (as a plain diode the high side
+       had 0.8 UT of drain voltage at the fast corner). It has its own reference current, which
+       trim_en switches off.
      - Model bench block runs (target voltage against the core's n UT ln 64), pending.
    * - R4
      - The comparator gate loads Crep alone (+0.5 to +1.9 % on f0), and an off reset switch leaks
@@ -57,18 +59,20 @@ marked pending has not been made.
      - Breaks f0 at the fast corner
      - The comparator hangs on the replica follower output, so the replica node and each state
        node carry the same follower gate. Replica and precharge switches are T-switches whose
-       middle node is parked on the reset level or on the dump when off, and the dump sits about
-       0.3 V up so that the ramp-side switch is held at a negative VGS. The middle node is not
-       follower-driven yet. At the fast corner the gate of the replica follower still draws about
-       0.26 nA, and the ramp rises as if irep were 2.65 nA against 3.49 nA in the core, so the
-       fast corner trims 32 % high.
-     - Trim bench at fast (1339 Hz, unmet) and f0_mismatch, both listed as unmet.
+       middle node is parked on the reset level or on the dump when off, and every replica switch
+       is a pMOS, held off by its gate at vdd (Design failures, Switches on the ramp). The ramp
+       leaks a few pA at the fast corner.
+     - dc_table row leakage (the ramp at 4 to 10 pA); trim bench at fast, which is still unmet for
+       another reason (finding 3 below).
    * - R5
      - The kit draws a 4 nm width error for every instance. A 0.3 um wide copy has 1.35 % current
        error and moves f0 by 1.67 %.
      - Breaks f0_mismatch
-     - Matched devices are at least 3 um wide, and long channels are series segments (tuning
-       copies 10 x 3u/10u, followers 8 x 3u/10u). Ratios are set by finger count at equal W and
+     - Matched devices are at least 3 um wide (tuning copies 10 parallel units of 3u/10u), and
+       long channels are series segments. The followers are the exception at 1u x 30u, because
+       their channel charge sets their gate current (Design failures, Gate current of the
+       followers); by area each has 0.7 mV sigma, and the replica and low target followers differ
+       by 1 mV sigma, not counting the width term, about 0.7 % of f0. Ratios are set by finger count at equal W and
        L, because in this kit a 4u/16u copy of a 4u/4u diode carried 7 times less current than
        its W/L ratio gives.
      - f0_mismatch, run and listed as unmet (fast samples; two slow samples low).
@@ -86,7 +90,8 @@ marked pending has not been made.
        because the LSB is 0.97 to 2.5 % of Itun across the range.
      - Costs margin
      - A half-unit DAC cell (two unit devices in series) is switched on after the freeze, which
-       centres the error at every code. Crep equals C.
+       centres the error at every code. Crep is 4 % larger than C for the reason of R2, not
+       to centre the quantisation.
      - Trim bench at tt (code 24, half high), slow (code 35) and fast (code 13).
    * - R8
      - The trim range ignored the 1 pF node load. At wcs, 70 C and ibias 0.9 the code pinned at
@@ -218,10 +223,10 @@ sign-off figures of the last whole run are in the README.
      - At ff, 70 C and 1.1 V the trim gave 1417 Hz and THD was 1.44 %; at tt, 0 C with bcs
        passives and ibias x1.1 the code fell to 10.
      - Breaks f0 and thd at a corner
-     - THD is met at fast (0.30 %) after the ORA compensation. The fast corner still trims to code
-       0: the nMOS master of the tuning chain sits at 1.6 UT and its copy carries 1/10.7 of the
-       DAC current against 1/16 (Design failures, Tuning master at the fast corner). The crossing
-       runs have not been made.
+     - THD is met at fast (0.35 % in the whole sign-off run) after the ORA compensation. The
+       fast corner still trims to code 0: the nMOS master of the tuning chain sits at 1.6 UT
+       and its copy carries 1/10.7 of the DAC current against 1/16 (Design failures, Tuning
+       master at the fast corner). The crossing runs have not been made.
      - Trim and thd benches at every corner.
    * - 4
      - Mismatch moves an expander's bias by up to 25 %, which stops the trim bench at its 10 %
@@ -271,8 +276,8 @@ sign-off figures of the last whole run are in the README.
        114 pA at ff, 70 C.
      - Breaks f0 at fast
      - Followers at a ninth of the channel charge with a bootstrapped drain, pMOS-only replica
-       switches, a short source-driver follower. The state nodes still leak about 50 pA at the
-       fast corner, and the DAC output leaks 1.6 % of its current.
+       switches, a short source-driver follower. The state nodes still leak 47 pA at the fast
+       corner, and the DAC output leaks 1.6 % of its current (whole sign-off run).
      - dc_table rows leakage and line_leakage at every corner.
    * - S2
      - After a 27 C trim the ratio errors that the trim removed come back scaled by T0/T.
@@ -299,4 +304,5 @@ sign-off figures of the last whole run are in the README.
      - Recovery could pass with a latch
      - The recovery bench measures its own f0 by .ac and applies 1.1 uA peak tones at 0.71 f0 and
        at f0, 20 ms each, checking both expander biases after each.
-     - Recovery bench, row recovery (0.44 to 0.90 ms on the schematic in development runs).
+     - Recovery bench, row recovery: 0.40 to 0.91 ms in the whole sign-off run, with the core
+       extracted.

@@ -92,11 +92,11 @@ On a machine with the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Icarus Veril
 
 `.ci/run` checks the tools, installs numpy if it is missing, and runs `make test`.
 
-Run times on this machine (8 cores, 6 given to signoff): one whole-circuit trim at the slow corner with the
-extracted core takes about 6 minutes on one thread, and the whole sign-off run of both configurations took
-about 63 minutes, of which 57 went to the models configuration. That is over the 30 minutes that CI aims
-at; the drift bench (two trims and four operating points a run, nine runs) and the 21 trim runs take most of
-it.
+Run times on this machine: one whole-circuit trim at the slow corner with the extracted core takes about
+6 minutes on one thread. The whole sign-off run of both configurations took 63 minutes on 6 cores, and the
+whole `bash .ci/run` in a fresh clone took 37.6 minutes on 8 cores (SIGNOFF OPEN for both configurations).
+That is over the 30 minutes that CI aims at; the drift bench (two trims and four operating points a run,
+nine runs) and the 21 trim runs take most of it.
 
 ## Layout of the project
 

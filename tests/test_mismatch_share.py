@@ -123,12 +123,12 @@ class Sigma(unittest.TestCase):
 
 class Figures(unittest.TestCase):
     def test_sample_logs(self):
-        figures = mismatch_share.read_figures((CASES / "sample.log").read_text(), (CASES / "post.log").read_text())
+        figures = mismatch_share.read_figures((CASES / "sample.txt").read_text(), (CASES / "post.txt").read_text())
         self.assertEqual(figures, {"bias_bp_ua": 1.07499, "bias_lp_ua": 0.979337, "f0_hz": 1142.95,
                                    "f0_bp_hz": 1142.95, "f0_lp_hz": 1098.33})
 
     def test_garbled_logs_fail(self):
-        post = (CASES / "post.log").read_text()
+        post = (CASES / "post.txt").read_text()
         for texts in ([post, post], [post.replace("1142.95", "x", 1)]):
             with self.assertRaises(mismatch_share.RunError):
                 mismatch_share.read_figures(*texts)

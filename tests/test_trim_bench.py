@@ -57,3 +57,13 @@ class BiasCheckTest(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class FinalState(unittest.TestCase):
+    def test_known_answer(self):
+        log = "v(xdut.xcore.v1)[length(time)-1] = 5.5e-01\nv(in)[length(time)-1] = 4.8e-01\n"
+        self.assertEqual(trim.final_state(log, ["xdut.xcore.v1", "in"]), {"xdut.xcore.v1": 0.55, "in": 0.48})
+
+    def test_missing_node_fails(self):
+        with self.assertRaises(trim.BenchError):
+            trim.final_state("v(in)[length(time)-1] = 4.8e-01\n", ["xdut.xcore.v1", "in"])

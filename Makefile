@@ -36,13 +36,17 @@ trim-logic:
 lock:
 	signoff lock
 
-# CORES limits a run on a shared machine, since signoff takes every core by default; every
-# configuration runs even after one fails
+# CORES limits a run on a shared machine, since signoff takes every core by default. The
+# configurations run side by side, each with its own log, so that the short one fills the cores
+# that the long one leaves idle near its end; every configuration runs even after one fails.
 signoff: $(VVP) $(GDS)
-	@status=0; \
+	@mkdir -p build; status=0; pids=(); \
 	for config in $(CONFIGS); do \
-		signoff run $$config $(if $(CORES),-j $(CORES)) || status=$$?; \
+		log=build/$$(basename $$config .toml).signoff.log; \
+		signoff run $$config $(if $(CORES),-j $(CORES)) > $$log 2>&1 & pids+=($$!); \
 	done; \
+	for pid in "$${pids[@]}"; do wait $$pid || status=$$?; done; \
+	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
 	exit $$status
 
 # every step runs even after one fails, so the summary counts them all

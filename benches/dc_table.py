@@ -1,7 +1,6 @@
 """Operating point at the fixed code: drain voltage of every exponential device and leakage of every nA node."""
 
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -10,6 +9,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "benches"))
 import optable  # noqa: E402
 from ngrun import BenchError, ngspice, value  # noqa: E402
+import trim  # noqa: E402
 from trim import DUT, STEADY, BENCH, bias_check, header  # noqa: E402
 
 BOLTZMANN_OVER_Q = 8.617333e-5
@@ -33,12 +33,12 @@ EXPONENTIAL = {
     "target_high": ("xdut.xtarget.vhih", "xdut.vhi", "xdut.xtarget.st"),
 }
 
-# nodes that carry Itun: the state and replica capacitors, the copies' drains, the source-driver nodes
-# and the constant-term mirror; the row holds each to 20 pA
+# nodes that carry Itun: the state and replica capacitors, the copies' drains, the source-driver nodes,
+# the positive-term mirrors and the constant-term mirror; the row holds each to 20 pA
 ITUN_NODES = {
     "v1": "xdut.xcore.v1", "v2": "xdut.xcore.v2", "ramp": "xdut.ramp", "rampsw": "xdut.rampsw",
-    "d1": "xdut.xcore.d1", "d2": "xdut.xcore.d2", "kt2": "xdut.xcore.kt2",
-    "kd": "xdut.xcore.kd", "ks": "xdut.xcore.ks",
+    "d1": "xdut.xcore.d1", "d2": "xdut.xcore.d2", "g1": "xdut.xcore.g1", "g2": "xdut.xcore.g2",
+    "kt": "xdut.xcore.kt", "kd": "xdut.xcore.kd", "ks": "xdut.xcore.ks",
 }
 
 # lines that carry many times Itun, held to 1 % of their own current: the DAC output and the target legs
@@ -66,25 +66,39 @@ def probed(devices):
     return chosen, sorted(voltages)
 
 
-def deck(devices, nodes):
-    fixed = int(re.search(r"fixed_code\s*=\s*(\d+)", (ROOT / "benches" / "fixed_code.inc").read_text())[1])
-    bits = "".join(f"vcode{bit} code{bit} 0 {{vdd*{(fixed >> bit) & 1}}}\n" for bit in range(6))
+def fixed():
+    return trim.fixed_code((ROOT / "benches" / "fixed_code.inc").read_text())
+
+
+def start_deck(nodes):
+    """The start-up transient of the trim bench's settling run, with the target powered."""
+    text = trim.settle_deck("dc_start", fixed(), 1, nodes)
+    powered = f"vten trim_en 0 pwl(0 0 {trim.START_RAMP:g} {{vdd}})\n"
+    if text.count("vten trim_en 0 0\n") != 1:
+        raise BenchError("the settling deck holds no single trim_en source to power the target with")
+    return text.replace("vten trim_en 0 0\n", powered)
+
+
+def deck(devices, nodes, state):
+    code = fixed()
+    bits = "".join(f"vcode{bit} code{bit} 0 {{vdd*{(code >> bit) & 1}}}\n" for bit in range(6))
+    nodeset = "".join(f".nodeset v({node})={voltage:.9g}\n" for node, voltage in state.items())
     prints = "".join(f"print v({node})\n" for node in nodes)
     for device in devices:
         prints += "".join(f"print {device.probe(quantity)}\n" for quantity in QUANTITIES)
-    return f"""* operating point at code {fixed}, target powered
+    return f"""* operating point at code {code}, target powered
 {header()}{DUT}
-{STEADY}{BENCH}
+{nodeset}{STEADY}{BENCH}
 {bits}vhalf half 0 {{vdd}}
 vint integrate 0 0
 vrr ramp_reset 0 {{vdd}}
 vten trim_en 0 {{vdd}}
 vpre precharge 0 0
+* Newton starts from the end of a start-up transient, because gmin stepping and the pseudo-transient
+* from zero either stop or land on the latched solution; at 0 C some node keeps moving by a few uV
+* between iterations, and the result is held to the transient's end by the bias comparison
+.option vntol=1e-5
 .control
-* the operating point has a latched solution next to the working one, so it counts only once the bias
-* check confirms it; gmin stepping comes first, because the pseudo-transient from zero can stop with a
-* timestep too small
-optran 0 1 1 20u 10m 0
 op
 let bias_bp = @n.xdut.xexbp.xm2.nsg13_lv_nmos[ids]
 let bias_lp = @n.xdut.xexlp.xm2.nsg13_lv_nmos[ids]
@@ -112,8 +126,12 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     devices = netlist_devices()
     chosen, nodes = probed(devices)
-    log = ngspice(deck(chosen, nodes), "dc_table", folder)
+    start = ngspice(start_deck(trim.state_nodes()), "dc_start", folder)
+    bias_check("dc_start", start)
+    state = trim.final_state(start, trim.state_nodes())
+    log = ngspice(deck(chosen, nodes, state), "dc_table", folder)
     bias_check("dc_table", log)
+    trim.same_solution("dc_table", start, log)
     voltages, values = readings(log, chosen, nodes)
 
     thermal = BOLTZMANN_OVER_Q * (float(os.environ["SIGNOFF_TEMP"]) + 273.15)

@@ -53,8 +53,8 @@ def worse_f0(results, centre=CENTRE_HZ):
     return name, results[name]
 
 
-def trim_at(temperature, folder, vdd, scale):
-    """Run A at the given temperature and its run B there; the code and f0 after the trim."""
+def trim_at(temperature, folder, nodes, vdd, scale):
+    """Run A at the given temperature and its run B there; the code, f0, iptat and the end state of the trim."""
     vvp = ROOT / "build" / "gatlog_trim.vvp"
     if not vvp.exists():
         raise BenchError(f"{vvp} is missing: run make first")
@@ -64,23 +64,27 @@ def trim_at(temperature, folder, vdd, scale):
     with tempfile.TemporaryDirectory(prefix="gatlog") as link_folder:
         link = Path(link_folder) / "trim.vvp"
         link.symlink_to(vvp)
-        log_a = ngspice(trim.trim_deck(str(link), temperature), name, folder)
+        log_a = ngspice(trim.trim_deck(str(link), temperature, nodes), name, folder)
     temperature_check(name, log_a, temperature, scale)
     code = handed_code(log_a, vdd)
     trim.bias_check(name, log_a)
 
     name_b = f"drift_b_{temperature}c"
-    log_b, trimmed = trim.filter_run(name_b, code, 1, folder, temperature)
+    state = trim.final_state(log_a, nodes)
+    log_b, trimmed = trim.filter_run(name_b, code, 1, folder, log_a, state, temperature)
     temperature_check(name_b, log_b, temperature, scale)
     same = abs(value(log_a, "check_vdum") - value(log_b, "check_vdum")) * 1e3
     if same > trim.SAME_SAMPLE_MV:
         raise BenchError(f"runs {name} and {name_b} disagree by {same:.2f} mV on vdum, so they are not the same sample")
-    return code, trimmed["f0_hz"], value(log_a, "iptat_ua")
+    return code, trimmed["f0_hz"], value(log_a, "iptat_ua"), state
 
 
-def keep_at(code, trimmed, temperature, folder, scale):
+def keep_at(code, state, trimmed, temperature, folder, nodes, scale):
+    """f0 at the other temperature, after the circuit has settled there from the end state of the trim."""
     name = f"drift_w_{trimmed}c_{temperature}c"
-    log, filtered = trim.filter_run(name, code, 1, folder, temperature)
+    log_s, settled = trim.settle(f"{name}_settle", code, 1, folder, nodes, temperature, state)
+    temperature_check(f"{name}_settle", log_s, temperature, scale)
+    log, filtered = trim.filter_run(name, code, 1, folder, log_s, settled, temperature)
     temperature_check(name, log, temperature, scale)
     return filtered["f0_hz"]
 
@@ -90,14 +94,15 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     scale = float(os.environ.get("SIGNOFF_IBIAS_SCALE", "1"))
 
+    nodes = trim.state_nodes()
     figures = {}
     kept = {}
     for trimmed, worn in ENDS:
-        code, f0_trimmed, iptat = trim_at(trimmed, folder, vdd, scale)
+        code, f0_trimmed, iptat, state = trim_at(trimmed, folder, nodes, vdd, scale)
         figures[f"code_{trimmed}c"] = code
         figures[f"iptat_{trimmed}c_ua"] = iptat
         figures[f"f0_{trimmed}c_hz"] = f0_trimmed
-        kept[f"f0_{trimmed}c_to_{worn}c_hz"] = keep_at(code, trimmed, worn, folder, scale)
+        kept[f"f0_{trimmed}c_to_{worn}c_hz"] = keep_at(code, state, trimmed, worn, folder, nodes, scale)
 
     _, worst = worse_f0(kept)
     for name, number in figures.items():
@@ -110,6 +115,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, measure.MeasureError, KeyError, OSError, ValueError) as error:
+    except (BenchError, measure.MeasureError, trim.optable.TableError, KeyError, OSError, ValueError) as error:
         print(f"drift bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -20,12 +20,15 @@ SWEEP = "dec 20 1 100meg"
 # subcircuit that holds the node, the node, and what moves to the load side: "gates" (every MOS gate on
 # the node) or a list of instances. Double injection accounts for the loading on both sides, so any
 # device left on the drive side (a wire load, a compensation capacitor) does not bias the figure.
+# The dummy is cut at vdumh, ahead of both its followers. A cut at vdg leaves closed a positive-feedback
+# path from vdumh through xfb, the core and the expanders into vlg, the source of xmd. With the diode loop
+# open that path has a gain above one at the low input level, so the loop gain started at -180 degrees.
 CUTS = {
     "compressor": (TOP, "vin", ("xcomp", "xcore")),
     "driver1": ("gatlog_core", "e1", "gates"),
     "driver2": ("gatlog_core", "e2", "gates"),
     "regulator": ("gatlog_bias", "xa", "gates"),
-    "dummy": ("gatlog_compressor", "vdg", "gates"),
+    "dummy": ("gatlog_compressor", "vdumh", "gates"),
     "target_low": (TOP, "vlo", ("xtarget",)),
     "target_high": ("gatlog_target", "vhi", "gates"),
 }
@@ -34,15 +37,19 @@ CUTS = {
 # carries 0.05 and 2 times the bias; the same two points take the vlg regulator to the ends of its sink
 # current, which is printed. The target legs only carry current with trim_en high, and the low leg sees
 # Crep through the replica reset switch while ramp_reset is high. With the switch open the ramp integrates
-# to its rail, which gives Crep a DC level.
+# to its rail, which gives Crep a DC level. The extracted core's operating point finds it only from there.
 CONDITIONS = {
     "low": {"level": -0.95, "trim": 0, "reset": 1, "integrate": 0,
             "loops": ("compressor", "driver1", "driver2", "regulator", "dummy")},
     "high": {"level": 1.0, "trim": 0, "reset": 1, "integrate": 0,
              "loops": ("compressor", "driver1", "driver2", "regulator", "dummy")},
     "crep": {"level": 0.0, "trim": 1, "reset": 1, "integrate": 0, "loops": ("target_low", "target_high")},
-    "free": {"level": 0.0, "trim": 1, "reset": 0, "integrate": 1, "loops": ("target_low",)},
+    "free": {"level": 0.0, "trim": 1, "reset": 0, "integrate": 1, "loops": ("target_low",),
+             "start": {"xdut.ramp": "{vdd}"}},
 }
+
+# deck nodes held by sources that differ between operating points, and the setting of each
+DRIVEN = {"integrate": "integrate", "ramp_reset": "reset", "trim_en": "trim"}
 
 PROBES = {
     "bias_bp": "@n.xdut.xexbp.xm2.nsg13_lv_nmos[ids]",
@@ -69,6 +76,14 @@ def instance_nodes(fields):
     return range(1, end - 1), fields[end - 1]
 
 
+def capacitor(fields):
+    """Refuse a capacitor line that is not a name, two distinct nodes and a plain value."""
+    if len(fields) != 4 or fields[1] == fields[2]:
+        raise BenchError(f"capacitor line '{' '.join(fields)}' is not a name, two nodes and a value")
+    if not re.fullmatch(r"\d*\.?\d+(e[-+]?\d+)?(meg|[fpnumk])?f?", fields[3].lower()):
+        raise BenchError(f"capacitor {fields[0]} has no plain value: {fields[3]}")
+
+
 def cut(text, name, node, load):
     """Move the load side of node in subcircuit name to a new node NODE_load.
 
@@ -88,15 +103,23 @@ def cut(text, name, node, load):
     if wanted is not None and not wanted:
         raise BenchError(f"cut of {node} in {name} names no load")
 
-    moved, kept, seen = 0, 0, set()
+    # Wiring capacitors of an extraction stay on the drive side, with the wire that the driver charges.
+    # The two injections see the impedance on both sides, so one to ground gives the same loop gain on
+    # either side. One to another net is a few fF beside the gates' own capacitance; moving every one on
+    # e1 and e2 to the load side lowered those margins by under 1 degree at tt.
+    moved, kept, capacitors, seen = 0, 0, 0, set()
     for index, line in enumerate(lines[1:], start=1):
         code, _, comment = line.partition(";")
         fields = code.split()
         if not fields or fields[0].startswith("*") or fields[0].startswith("."):
             continue
         if not fields[0].lower().startswith("x"):
-            if node in fields[1:]:
-                raise BenchError(f"{name}: {fields[0]} on {node} is not an x instance")
+            if node not in fields[1:]:
+                continue
+            if not fields[0].lower().startswith("c"):
+                raise BenchError(f"{name}: {fields[0]} on {node} is not an x instance or a capacitor")
+            capacitor(fields)
+            capacitors += 1
             continue
         terminals, model = instance_nodes(fields)
         on_node = [position for position in terminals if fields[position] == node]
@@ -119,6 +142,9 @@ def cut(text, name, node, load):
     if wanted is not None and seen != wanted:
         missing = ", ".join(sorted(wanted - seen))
         raise BenchError(f"{name}: {missing} not on node {node}")
+    if moved == 0 and kept == 0 and capacitors == 0 and node not in ports:
+        raise BenchError(f"{name} has no node {node} (an extraction that does not match its schematic "
+                         f"keeps no schematic net names)")
     if moved == 0 or (kept == 0 and node not in ports):
         raise BenchError(f"{name}: node {node} has {moved} load and {kept} drive terminals; the cut needs both")
 
@@ -265,7 +291,7 @@ def nodesets(text):
     return "\n".join(lines) + "\n"
 
 
-def deck(condition, netlist, start=None):
+def deck(condition, netlist, start=None, guess=""):
     setting = CONDITIONS[condition]
     probes_text, top_ports, nets = probe_netlist(netlist, (ROOT / "circuits" / f"{TOP}.spice").read_text(), CUTS)
     dut = " ".join(["xdut"] + ["0" if port == "vss" else port for port in top_ports] + nets + [f"{TOP}_probe"])
@@ -325,27 +351,60 @@ wrdata stability_{condition}.txt {' '.join(columns)}
 .end
 """
     if start is None:
-        return text.replace(runs, "print all > operating_point_" + condition + ".txt\n").replace(
+        text = text.replace(runs, "print all > operating_point_" + condition + ".txt\n").replace(
             "wrdata stability_", "* wrdata stability_")
+        return text.replace(".control\n", guess + ".control\n", 1)
     return text.replace(".control\n", start + ".control\n", 1)
+
+
+def starts(condition, guess):
+    """Nodesets to try in turn: the operating point's own, then the last point solved.
+
+    The extracted core often fails every DC homotopy and the pseudo-transient from zero, and a point
+    solved at another input level brings it within reach. The nodes that the deck's sources hold keep
+    their nodesets, at this point's own levels: the pseudo-transient from the guess failed without them.
+    """
+    setting = CONDITIONS[condition]
+    own = setting.get("start", {})
+    first = "".join(f".nodeset v({node})={level}\n" for node, level in own.items())
+    if not guess:
+        return [first]
+    lines = []
+    for line in guess.splitlines():
+        node = line.partition("(")[2].partition(")")[0]
+        if node in DRIVEN:
+            lines.append(f".nodeset v({node})={{vdd*{setting[DRIVEN[node]]}}}")
+        elif node not in own:
+            lines.append(line)
+    return [first, first + "".join(line + "\n" for line in lines)]
+
+
+def operating_point(condition, netlist, folder, guess):
+    for start in starts(condition, guess):
+        try:
+            ngspice(deck(condition, netlist, guess=start), f"operating_point_{condition}", folder)
+            return nodesets((folder / f"operating_point_{condition}.txt").read_text())
+        except (BenchError, OSError) as error:
+            failure = error
+    raise failure
 
 
 def bias_check(condition, log, scale):
     """A latched core leaves an expander near zero.
 
-    The band-pass expander carries its bias at any DC input. The low-pass one carries the bias plus the
-    input DC, which at the low level is 5 % of the bias, where the low-pass DC offset is a large part of
-    it, so that one is only held within a factor of two.
+    The band-pass expander carries its bias at any DC input. The low-pass one carries the compressor's
+    own DC current, which at the low level is a few percent of the bias and mostly the DC errors of the
+    class-A bias and the core, so that one is only held within a factor of two of the compressor.
     """
     bias = 1e-6 * scale
     band_pass = value(log, "bias_bp")
     if abs(band_pass - bias) > BIAS_TOLERANCE * bias:
         raise BenchError(f"{condition}: the bp expander carries {band_pass * 1e6:.4f} uA, "
                          f"not within 10 % of {bias * 1e6:.4f} uA (latched or wrong operating point)")
-    low_pass, expected = value(log, "bias_lp"), bias * (1 + CONDITIONS[condition]["level"])
+    low_pass, expected = value(log, "bias_lp"), value(log, "compressor")
     if not expected / 2 < low_pass < 2 * expected:
-        raise BenchError(f"{condition}: the lp expander carries {low_pass * 1e6:.4f} uA, "
-                         f"not within a factor of 2 of {expected * 1e6:.4f} uA (latched or wrong operating point)")
+        raise BenchError(f"{condition}: the lp expander carries {low_pass * 1e6:.4f} uA, not within a factor "
+                         f"of 2 of the compressor's {expected * 1e6:.4f} uA (latched or wrong operating point)")
 
 
 def main():
@@ -358,15 +417,16 @@ def main():
 
     figures, margin_of, failures = {}, {}, []
     # each operating point on its own, so that one that fails still leaves the others' figures
+    guess = ""
     for condition in CONDITIONS:
         try:
-            ngspice(deck(condition, netlist), f"operating_point_{condition}", folder)
-            start = nodesets((folder / f"operating_point_{condition}.txt").read_text())
+            start = operating_point(condition, netlist, folder, guess)
             log = ngspice(deck(condition, netlist, start), f"stability_{condition}", folder)
             bias_check(condition, log, scale)
         except (BenchError, OSError) as error:
             failures.append(f"{condition}: {error}")
             continue
+        guess = start
         figures[f"compressor_{condition}_ua"] = value(log, "compressor") * 1e6
         figures[f"vlg_sink_{condition}_ua"] = value(log, "vlg_sink") * 1e6
         table = measure.read_wrdata(str(folder / f"stability_{condition}.txt"))

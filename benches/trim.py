@@ -1,5 +1,6 @@
 """Whole-circuit trim bench: run A trims with the logic in d_cosim, run B filters at the frozen code, run C at the fixed code."""
 
+import math
 import os
 import re
 import sys
@@ -17,6 +18,11 @@ RELEASE = 1e-3
 STOP = 13e-3
 SAME_SAMPLE_MV = 1.0
 BIAS_TOLERANCE = 0.10
+SETTLE = 5e-3
+START = 10e-3
+START_RAMP = 10e-6
+START_RELEASE = 1e-3
+SAME_SOLUTION = 0.01
 
 DUT = ("xdut vdd 0 ibias iptat in bp lp code5 code4 code3 code2 code1 code0 half integrate ramp_reset "
        "trim_en precharge cmp gatlog")
@@ -62,8 +68,23 @@ def state_nodes():
 
 
 def final_state(log, nodes):
-    """The node voltages at the end of run A, as printed by its deck."""
+    """The node voltages at the end of a transient, as printed by its deck."""
     return {node: value(log, f"v({node})[length(time)-1]") for node in nodes}
+
+
+def fixed_code(text):
+    """The fixed code that benches/fixed_code.inc sets, 0 to 63."""
+    found = re.findall(r"(?im)^\s*\.param\s+fixed_code\s*=\s*(\S+)\s*$", text)
+    if len(found) != 1 or not re.fullmatch(r"\d+", found[0]) or int(found[0]) > 63:
+        raise BenchError(f"fixed_code.inc sets no single code from 0 to 63: {found}")
+    return int(found[0])
+
+
+def end_prints(nodes):
+    """Control lines that print vdum, both expander biases and the node voltages at the last time point."""
+    return (f"let check_vdum = v(xdut.vdum)[length(time)-1]\nlet bias_bp = {PROBES[0]}[length(time)-1]\n"
+            f"let bias_lp = {PROBES[1]}[length(time)-1]\nprint check_vdum bias_bp bias_lp\n" +
+            "".join(f"print v({node})[length(time)-1]\n" for node in nodes))
 
 
 def trim_deck(logic_file, temperature=None, nodes=()):
@@ -92,54 +113,109 @@ set wr_vecnames
 wrdata trim_a.txt v(clk) v(rst_n) v(done) i(vdd)
 print v(code5)[length(time)-1] v(code4)[length(time)-1] v(code3)[length(time)-1]
 print v(code2)[length(time)-1] v(code1)[length(time)-1] v(code0)[length(time)-1] v(half)[length(time)-1]
-let check_vdum = v(xdut.vdum)[length(time)-1]
-let bias_bp = {PROBES[0]}[length(time)-1]
-let bias_lp = {PROBES[1]}[length(time)-1]
-print check_vdum bias_bp bias_lp
-{''.join(f"print v({node})[length(time)-1]" + chr(10) for node in nodes)}{report}.endc
+{end_prints(nodes)}{report}.endc
 .end
 """
 
 
-def static_deck(name, code, half, temperature=None, state=None):
+def code_sources(code, half, ramp=None):
+    """Static sources for the code, half and the idle trim controls; with ramp, those that are high follow the supply."""
+    def level(high):
+        return f"{{vdd*{high}}}" if ramp is None else f"pwl(0 0 {ramp:g} {{vdd*{high}}})"
+    bits = "".join(f"vcode{bit} code{bit} 0 {level((code >> bit) & 1)}\n" for bit in range(6))
+    return f"{bits}vhalf half 0 {level(half)}\nvint integrate 0 0\nvrr ramp_reset 0 {level(1)}\nvten trim_en 0 0\n"
+
+
+def settle_deck(name, code, half, nodes, temperature=None, state=None):
+    """A transient at the code on static sources: from state held as the initial condition, else a supply ramp."""
+    start = "" if temperature is None else f"option temp={temperature}\n"
+    report = "" if temperature is None else "let iptat_ua = @gipt[i]*1e6\nprint iptat_ua\n"
+    if state is not None:
+        if not state:
+            raise BenchError(f"run {name} has an empty state to start from")
+        # .ic without uic holds the nodes only through the initial operating point, so every
+        # node that the list leaves out starts consistent with the rest
+        initial = "".join(f".ic v({node})={voltage:.9g}\n" for node, voltage in state.items())
+        supply, bench = STEADY, BENCH
+        controls = code_sources(code, half) + "vpre precharge 0 0\n"
+        analysis = f"tran 2u {SETTLE:g} 0 10u"
+    else:
+        # the start-up bench's sequence: precharge high through the ramp and released 1 ms later
+        initial, supply = "", RAMP
+        bench = (f"iin 0 in dc 0\nrin in 0 1g\ncin in 0 2p\nvbp bp 0 pwl(0 0 {START_RAMP:g} 0.6)\n"
+                 f"vlp lp 0 pwl(0 0 {START_RAMP:g} 0.6)\n")
+        controls = code_sources(code, half, START_RAMP) + (
+            f"vpre pres 0 pwl(0 0 {START_RAMP:g} {{vdd}} {START_RELEASE:g} {{vdd}} {START_RELEASE + 20e-9:g} 0)\n"
+            "rpre pres precharge 1k\n")
+        analysis = f"tran 2u {START:g} 0 10u uic"
+    return f"""* run {name}: code {code} settling on static sources
+{header()}{DUT}
+{initial}{supply}{bench}
+{controls}
+* the default truncation-error tolerance stops a slewing compressor loop with a timestep too small
+.option trtol=1
+.save v(xdut.vdum) {' '.join(PROBES)}
+{''.join(f".save v({node})" + chr(10) for node in nodes)}.control
+{start}{analysis}
+{end_prints(nodes)}{report}.endc
+.end
+"""
+
+
+AC = ("", "ac dec 100 10 10k\nset wr_singlescale\nset wr_vecnames\nwrdata {name}.txt i(vbp) i(vlp)\n")
+
+
+def static_deck(name, code, half, state, temperature=None, analysis=AC):
+    """The operating point from state as nodesets, then the analysis (netlist lines, control lines) on it."""
+    if not state:
+        raise BenchError(f"run {name} has no state to start its operating point from")
     # the header's .temp holds until an option in the control section moves every later analysis
     start = "" if temperature is None else f"option temp={temperature}\n"
     report = "" if temperature is None else "let iptat_ua = @gipt[i]*1e6\nprint iptat_ua\n"
-    bits = "".join(f"vcode{bit} code{bit} 0 {{vdd*{(code >> bit) & 1}}}\n" for bit in range(6))
-    # The operating point has a latched solution next to the working one. Newton starts from the end of
-    # run A where there is one; without it, gmin stepping comes first, because the pseudo-transient from
-    # zero can stop with a timestep too small. Either way bias_check must confirm the result.
-    if state:
-        nodeset = "".join(f".nodeset v({node})={voltage:.9g}\n" for node, voltage in state.items())
-        search = ""
-    else:
-        nodeset, search = "", "optran 0 1 1 20u 10m 0\n"
+    elements, commands = analysis
+    nodeset = "".join(f".nodeset v({node})={voltage:.9g}\n" for node, voltage in state.items())
+    probe = f"let bias_bp = {PROBES[0]}\nlet bias_lp = {PROBES[1]}\nprint bias_bp bias_lp\n"
+    # The analysis solves its own operating point again, so the biases are printed once more after it;
+    # the checks read that last print, which is the solution the analysis used.
     return f"""* run {name}: code {code} on static sources
 {header()}{DUT}
-{nodeset}{STEADY}{BENCH}
-{bits}vhalf half 0 {{vdd*{half}}}
-vint integrate 0 0
-vrr ramp_reset 0 {{vdd}}
-vten trim_en 0 0
-vpre precharge 0 0
+{nodeset}{STEADY}{BENCH}{elements}
+* At 0 C Newton reaches the settled state but some node keeps moving by a few uV between iterations,
+* so with the default 1 uV the operating point fell back to a latch; the result is held to the transient.
+.option vntol=1e-5
+{code_sources(code, half)}vpre precharge 0 0
 .control
-{start}{search}op
+{start}op
 let check_vdum = v(xdut.vdum)
-let bias_bp = {PROBES[0]}
-let bias_lp = {PROBES[1]}
-print check_vdum bias_bp bias_lp
-{report}ac dec 100 10 10k
-set wr_singlescale
-set wr_vecnames
-wrdata {name}.txt i(vbp) i(vlp)
-.endc
+print check_vdum
+{probe}{report}{commands.format(name=name)}{probe}.endc
 .end
 """
 
 
-def filter_run(name, code, half, folder, temperature=None, state=None):
-    log = ngspice(static_deck(name, code, half, temperature, state), name, folder)
+def settle(name, code, half, folder, nodes, temperature=None, state=None):
+    """Run a settling transient and return its log and end state; both expanders must carry their bias."""
+    log = ngspice(settle_deck(name, code, half, nodes, temperature, state), name, folder)
     bias_check(name, log)
+    return log, final_state(log, nodes)
+
+
+def same_solution(name, transient, log, tolerance=SAME_SOLUTION):
+    """The operating point must be the one the transient ended in: both expander biases within tolerance."""
+    for output in ("bp", "lp"):
+        settled, solved = value(transient, f"bias_{output}"), value(log, f"bias_{output}")
+        if not (math.isfinite(settled) and math.isfinite(solved)) or settled <= 0:
+            raise BenchError(f"run {name}: the {output} expander bias is {solved} A against {settled} A settled")
+        if abs(solved / settled - 1) > tolerance:
+            raise BenchError(f"run {name}: the {output} expander carries {solved * 1e6:.3f} uA at the operating "
+                             f"point against {settled * 1e6:.3f} uA at the end of the transient")
+
+
+def filter_run(name, code, half, folder, transient, state, temperature=None):
+    """The .ac run at the code from the end state of a transient at the same code and temperature."""
+    log = ngspice(static_deck(name, code, half, state, temperature), name, folder)
+    bias_check(name, log)
+    same_solution(name, transient, log)
     table = measure.read_wrdata(str(folder / f"{name}.txt"))
     return log, measure.measure_ac(table, "i(vbp)", "i(vlp)")
 
@@ -182,14 +258,17 @@ def main():
     cycles = measure.measure_freeze(table, "v(rst_n)", "v(done)", "v(clk)", vdd)["freeze_cycles"]
     idd = measure.measure_supply(table, "i(vdd)", RELEASE)["idd_ua"]
 
+    # run B at the trimmed code starts from the end of run A; run C first settles at the fixed code
+    # from there, because Newton from a state at another code can fail and fall back to a latch
     state = final_state(log_a, nodes)
-    log_b, trimmed = filter_run("trim_b", code, 1, folder, state=state)
+    log_b, trimmed = filter_run("trim_b", code, 1, folder, log_a, state)
     same = abs(value(log_a, "check_vdum") - value(log_b, "check_vdum")) * 1e3
     if same > SAME_SAMPLE_MV:
         raise BenchError(f"runs A and B disagree by {same:.2f} mV on vdum, so they are not the same sample")
 
-    fixed = int(re.search(r"fixed_code\s*=\s*(\d+)", (ROOT / "benches" / "fixed_code.inc").read_text())[1])
-    log_c, untrimmed = filter_run("trim_c", fixed, 1, folder, state=state)
+    fixed = fixed_code((ROOT / "benches" / "fixed_code.inc").read_text())
+    log_s, settled = settle("trim_c_settle", fixed, 1, folder, nodes, state=state)
+    _, untrimmed = filter_run("trim_c", fixed, 1, folder, log_s, settled)
 
     print(f"code = {code}")
     print(f"freeze_cycles = {cycles:.4f}")

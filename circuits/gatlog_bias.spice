@@ -15,13 +15,13 @@ xpl vbnl vbp vdd vdd sg13_lv_pmos w=4u l=4u ; 0.2 uA into four units
 xnl vbnl vbnl vss vss sg13_lv_nmos w=16u l=8u ng=4 ; copies are single 4u/8u fingers
 
 * iptat diode, 1 uA PTAT, under a cascode diode like the ibias diode
-xntk iptat iptat vtn vss sg13_lv_nmos w=160u l=16u ng=20 ; twenty 8u/16u units of 50 nA
-xnt vtn vtn vss vss sg13_lv_nmos w=160u l=16u ng=20
+xntk iptat iptat vtn vss sg13_lv_nmos w=160u l=16u ng=20 ; twenty units of 50 nA
+xnt vtn vtn vss vss sg13_lv_nmos w=40u l=25u ng=20 ; 2u/25u units: a 8u/16u diode sat at 2.5 UT at the fast corner, and f0 drifted 4 %
 
-* vbpd line: pMOS unit 3u/10u at 0.5 nA for the DAC, PTAT so that f0 holds after the freeze
+* vbpd line: pMOS unit 3u/25u at 0.5 nA for the DAC, PTAT so that f0 holds after the freeze
 xndk vbpd iptat nd vss sg13_lv_nmos w=8u l=16u ; cascode, the copy sees the diode's own drain voltage
-xnd nd vtn vss vss sg13_lv_nmos w=8u l=16u ; one unit, 50 nA; 128 um2 for about 1 % sigma
-xpd vbpd vbpd vdd vdd sg13_lv_pmos w=273u l=10u ng=91 ; 91 units share it, so tt trims near code 23; ratios by finger count only
+xnd nd vtn vss vss sg13_lv_nmos w=2u l=25u ; one unit, 50 nA
+xpd vbpd vbpd vdd vdd sg13_lv_pmos w=273u l=25u ng=91 ; 91 units share it, so tt trims near code 23; ratios by finger count only
 
 * vlg: flipped follower, cascoded on both sides so that the signal currents of compressor and expanders
 * move vlg by microvolts only; a moving vlg reaches the core through vdum and mixes the two outputs

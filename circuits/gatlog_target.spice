@@ -8,9 +8,25 @@ xtn tn vbnl vss vss sg13_lv_nmos w=4u l=8u ; one vbnl unit
 xtref vtref vtref vdd vdd sg13_lv_pmos w=270u l=10u ng=90 ; 90 units of 3u/10u, about 0.7 nA each
 xoff vtref trim_en vdd vdd sg13_lv_pmos w=0.5u l=0.5u ; parks the line at vdd when off
 
-* currents: 30 units into the low side, 240 into the high side
-xilo vlohi vtref vdd vdd sg13_lv_pmos w=90u l=10u ng=30 ; about 20 nA, resets Crep well within half a period
-xihi vhih vtref vdd vdd sg13_lv_pmos w=720u l=10u ng=240
+* cascode gate: two units into a long pMOS diode, which holds the units' drains about 7.5 UT below vdd
+xvu vn vtref vdd vdd sg13_lv_pmos w=6u l=10u ng=2
+xvn vn vn vss vss sg13_lv_nmos w=0.5u l=20u ; long, so that vn keeps a few UT at the fast corner
+xvm vcas vn vss vss sg13_lv_nmos w=0.5u l=20u
+xvd1 vd1 vcas vdd vdd sg13_lv_pmos w=0.15u l=10u ; 0.15u/60u in six parts, 1/200 of a cascode unit's density
+xvd2 vd2 vcas vd1 vdd sg13_lv_pmos w=0.15u l=10u
+xvd3 vd3 vcas vd2 vdd sg13_lv_pmos w=0.15u l=10u
+xvd4 vd4 vcas vd3 vdd sg13_lv_pmos w=0.15u l=10u
+xvd5 vd5 vcas vd4 vdd sg13_lv_pmos w=0.15u l=10u
+xvd6 vcas vcas vd5 vdd sg13_lv_pmos w=0.15u l=10u
+xvoff vcas trim_en vdd vdd sg13_lv_pmos w=0.5u l=0.5u
+
+* currents: 30 units into the low side, 240 into the high side, each under a cascode of 0.25u/0.5u a unit
+* The cascodes keep the wide units' drains near vdd. With the legs on the units' drains, their
+* gate-edge junctions and gate overlaps leaked 1 % of the leg current at the fast corner.
+xilo ulo vtref vdd vdd sg13_lv_pmos w=90u l=10u ng=30 ; about 20 nA, resets Crep well within half a period
+xklo vlohi vcas ulo vdd sg13_lv_pmos w=7.5u l=0.5u ng=30
+xihi uhi vtref vdd vdd sg13_lv_pmos w=720u l=10u ng=240
+xkhi vhih vcas uhi vdd sg13_lv_pmos w=60u l=0.5u ng=240 ; in triode at the slow corner, where vhih sits 0.19 V below vdd, with the units still at 7 UT
 
 * pair on the core geometry, sources on one node at about the core source level
 xmlo vlohi vlo st vss sg13_lv_nmos w=320u l=5u ng=64 ; eight core devices, 1600 um2: with the high side 0.29 mV sigma

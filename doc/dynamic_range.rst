@@ -17,7 +17,7 @@ Noise count of the core
 
 The count follows gatlog_core.spice as built. A source at node 2 reaches the low-pass output with
 twice the in-band power of one at node 1. A mirror counts its diode and its output device, each at
-its own current. A follower adds Itun/If, where If is its bias current (55.9 nA). Cascodes add no
+its own current. A follower adds Itun/If, where If is its bias current (56.3 nA). Cascodes add no
 noise of their own. A reference device and its Itun feed move the source node of their group, so
 they count with the net weight of the terms on that node: +1 on node 1 (two positive terms, one
 negative) and 0 on node 2 (one positive, one negative). The master of the tuning chain (tm, tp and
@@ -35,7 +35,7 @@ Node    Devices                                           Current     Count
 2       p2, n2 (positive and negative terms)              Itun each   2 × 2
 2       md2, mo2 (mirror of the positive term)            Itun each   2 × 2
 2       r2, pc2 (reference and its feed)                  Itun each   0
-1, 2    f1, f2 (followers)                                55.9 nA     0.1
+1, 2    f1, f2 (followers)                                56.3 nA     0.1
 ======  ================================================  ==========  ======
 
 The count gives K = 20.1 and a bound of DR = 50.3 dB. Even the eight exponential devices of the
@@ -45,42 +45,46 @@ architecture.
 Measured dynamic range
 ----------------------
 
-The noise bench runs .noise at the fixed code (25) on the operating point that the whole circuit
-reaches at power-up, with the low-pass output current as the output. On the schematic at tt it gives:
+The noise bench (a command bench) settles the whole circuit from a supply ramp at the fixed code,
+takes the operating point from the end of that transient and runs .noise with the low-pass output
+current as the output. On the extracted core at tt (fixed code 24) it gives:
 
 ==============  ===========
 Figure          Value
 ==============  ===========
-noise_rms       3.20 nA
-dr_db           46.88 dB
+noise_rms       3.36 nA
+dr_db           46.45 dB
 ==============  ===========
 
-The run is ``signoff sim signoff/gatlog.toml noise --corner tt --samples 0`` on the schematic
-netlists of commit b6ae319. Both expander biases were 1.037 uA and 0.970 uA, the same as at the end
-of the start-up transient.
+The run is ``signoff sim signoff/gatlog.toml noise --corner tt --samples 0`` on the extracted core
+with the other blocks' schematics, with expander biases of 1.031 uA and 1.008 uA. The schematic of
+commit b6ae319 gave 46.88 dB.
 
-The figure misses the 55 dB limit by 8.1 dB and the bound of the count by 3.4 dB. This is the first
-of three recorded attempts (Dynamic range, attempt 1). The limit stays at 55 dB, and further
-attempts go to the topology.
+The figure misses the 55 dB limit by 8.6 dB and the bound of the count by 3.9 dB. Two of three
+attempts are recorded (Dynamic range, attempts 1 and 2). Attempt 2 filtered vr, the gate of the vlg
+follower, and reached 47.74 dB, but was withdrawn because the slow-corner trim bench stopped in the
+reset. The limit stays at 55 dB, and the third attempt goes to the core.
 
 Origin of the noise
 -------------------
 
-A .noise run of the same deck with per-device summaries (100 Hz to 10 kHz, tt, schematic) splits the
-output noise power as follows.
+A .noise run of the same deck with per-device summaries (100 Hz to 10 kHz, tt, extracted core,
+devices grouped by their nets) splits the output noise power as follows.
 
 ==================================================  ===========
 Source                                              Share
 ==================================================  ===========
-bias lines (gatlog_bias), mostly flicker            40.6 %
-node-1 mirror md1, mo1                              17.6 %
-node-2 mirror md2, mo2                              14.8 %
-node-1 pairs p1a, p1b, n1, r1                       6.9 %
-node-2 pairs p2, n2 (r2 adds nothing)               6.6 %
-node-1 constant term ts, td, pc4                    6.2 %
-followers and their loads                           3.9 %
-node-1 reference feed pc1                           3.0 %
-everything else                                     0.4 %
+vbp diode and its feed (xpp, xnp, xnin)             25.9 %
+node-1 mirror md1, mo1                              17.2 %
+node-2 mirror md2, mo2                              14.5 %
+vr diode and feed, vbnl line, vlg follower          12.5 %
+source drivers (with their vbnl units)              6.6 %
+node-1 constant term ts, td and feed pc4            6.5 %
+followers f1, f2 and their loads                    6.2 %
+node-1 pairs and cascodes                           3.4 %
+node-2 pairs and cascodes                           3.3 %
+node-1 reference feed pc1                           3.2 %
+compressor, ORA and expanders                       0.7 %
 ==================================================  ===========
 
 Three effects account for the gap between the count and the measurement:
@@ -90,10 +94,9 @@ Three effects account for the gap between the count and the measurement:
   at 2.3 nA). Each pMOS in the count (md1, mo1, md2, mo2, pc1 and pc4) therefore counts almost
   twice, which raises K to about 29 and lowers the bound to 48.7 dB. The two mirrors are a third of
   the output noise.
-- The bias lines add 41 % of the noise power, and 25.5 % comes from the vbp diode and its source
-  (xpp, xnp at 0.2 uA). The vbp units set the class-A input bias, the dummy current and the output
-  subtraction, and their common noise reaches the low-pass output without cancelling. Flicker is
-  38 % of the total, most of it from these devices. Without the bias lines the same core would reach
-  about 49.1 dB.
+- The bias lines add 38 % of the noise power, and 26 % comes from the vbp diode and its feed.
+  Their noise reaches the output through the vbp copies of the bias block itself, xpr (vr, then
+  vlg) and xpl (vbnl), while the signal-path copies add under 1 %. Flicker is 39 % of the total.
+  Without the bias lines the same core would reach 48.55 dB.
 - The v2f follower drives the low-pass expander directly, so its noise is not shaped by the filter
   and counts more than Itun/If.

@@ -46,6 +46,35 @@ Target units on the DAC line
   trim and filtering. The target now has its own reference, which is parked at vdd while trim_en
   is low.
 
+iptat diode at the fast corner
+  The 8u/16u units of the iptat diode carried 63 nA each at the fast corner and sat at 73 mV
+  (2.5 UT), while their copy had 86 mV, so the copy grew 3.9 % faster than iptat from 0 to 70 C and
+  f0 drifted with it. The units are now 2u/25u, which keeps the diode at 5.7 UT; the copy then
+  follows iptat within 0.1 % over the range.
+
+vbpd diode at the fast corner
+  The 3u/10u units of the vbpd diode sat at 4 UT at the fast corner, while the DAC units, held
+  high by their cascodes, sat at 7.7 UT, and the DAC current grew 1 % more than iptat from 10 to
+  70 C. The diode and every DAC unit are now 3u/25u.
+
+Leakage of the wide current units
+  The 3u/10u pMOS units of the DAC and of the target legs had their drains on the low lines (idac
+  about 0.4 V, vlohi 0.41 V, vhih 0.60 V at the fast corner). At ff and 70 C each unit's drain
+  carried about 10 pA besides its 0.6 nA, from the gate-edge junction and the gate-drain overlap,
+  and the DAC output was 1.5 % high at code 0, with 1.1 % on the low target leg. Every DAC cell and
+  both legs now have a cascode of 0.25u/0.5u a unit, whose gate comes from a local diode of
+  0.15u/60u fed by two units, so the unit drains sit about 7.5 UT below vdd at every corner. The
+  line leakage at the fast corner fell to 0.19 % or less. At the slow corner the high-leg cascode
+  runs in triode, with its units still at 7 UT.
+
+vbp filter
+  Each 4u/4u vbp unit tunnels 5 pA through its gate at tt and 25 pA at the fast corner, so a
+  filter resistor on the 26-unit vbp line would have to stay below about 0.15 MOhm to hold the
+  copies within 0.3 %, and a corner below 100 Hz would need 10 nF. The vbp diode's noise reaches
+  the output through the bias block's own copies (xpr into vr and vlg, xpl into vbnl), not through
+  the signal-path copies. A filter on vr, bypassed while precharge is high, stopped the slow-corner
+  trim in the reset and was withdrawn (Dynamic range, attempt 2).
+
 Core and replica
 ----------------
 
@@ -142,11 +171,41 @@ Lifted dummy
 Tuning master at the fast corner
   The diode-connected nMOS master of the tuning copies sat at 46 mV (1.6 UT) at ff and 70 C, while
   its copy had 0.5 V of drain, and the copy carried 1/10.7 of the DAC current against 1/16 (1/13.8
-  at tt). The drift bench found the core current rising 16 % more than Itun from 0 to 70 C. A
-  cascode diode over the master, whose gate also drives the copy's cascode, left the master in the
-  same place, because the wide cascode has almost no VGS when hot. A master gated by a follower of
-  its drain, with a 15 pF dominant pole, reached 0.27 V of drain at the fast corner, but the
-  operating-point search then failed at tt, and that version was taken out. This failure is open.
+  at tt). The fast corner trimmed to code 0 and ran at 1338 Hz. A cascode diode over the master left
+  it in the same place, because the wide cascode has almost no VGS when hot, and a master gated by a
+  follower of its drain did not find its operating point at tt. A self-biased cascode cannot help
+  either, because its own VGS would have to be negative. The master and its copy are now thick-oxide
+  nMOS (sg13_hv_nmos), whose VGS of 0.38 to 0.58 V keeps the diode saturated at every corner, and the
+  ratio is 1/16.0 at tt, slow and fast. The fast corner now trims to code 12 with the extracted core.
+
+pMOS tuning master at the fast corner
+  With the nMOS master fixed, the pMOS copies carried 8.6 % more than their master at the fast
+  corner, because a ten-unit copy of 3u/10u has a VSG of only 76 mV there and the master diode sat
+  at 2.6 UT. Each copy is now three branches of 3u x 30u, a VSG about 90 mV higher, and copies and
+  master agree within 0.8 % at the fast corner.
+
+Constant term at the fast corner
+  The diode of the constant term (1u/60u) sat at 3.3 UT at the fast corner, and its copy at 6 UT,
+  so the constant term was 5.6 % above Itun. Its two cascodes are now thick-oxide, which puts the
+  copy's drain at the diode's own drain voltage, and the lift device above them was removed because
+  the thick cascode left the pMOS copy no room at 1.1 V. The term now equals Itun within 0.2 %.
+
+Follower tunnelling at the fast corner
+  The 1u x 30u followers drew 35 pA each from v1, v2 and the ramp at ff and 70 C, most of it through
+  the channel of the lowest segment, whose VGS is largest. The offsets of the state followers only
+  relabel V1 and V2, so they are now 0.3u x 9u with the same W/L. The ramp and low target followers
+  must match each other, so they keep area (1u x 18u) at a W/L of 1/18, whose lower VGS tunnels less.
+  A two-stage follower would have tunnelled less still, but it doubled the spread of the shift over
+  the corners and left the pMOS mirror no room at the slow corner.
+
+Positive terms at the fast corner
+  At the fast corner the cascodes of the reference and of the negative terms sit in triode, because
+  their gate and drain are both near V1, while those of the positive terms are saturated under the
+  mirror diode. The positive pairs then had 20 to 27 mV more drain voltage, and with the kit's drain
+  dependence the positive terms were 2 % strong. The low-pass expander bias ended 12.7 % high and the
+  trim bench stopped. The positive cascodes are now 6u/6u (W/L 1), and the rescue devices 3u/3u,
+  whose gate-drain overlap had tunnelled 12 pA each from the mirror node into vdum. The bias is now
+  8.6 % high at the fast corner.
 
 Operating point
   A B-source current for iptat stopped the pseudo-transient operating point with a timestep too
@@ -171,8 +230,10 @@ ORA
 Miller zero
   The two-stage Miller ORA oscillated near 110 kHz. The Miller zero lay in the right half-plane,
   because the second-stage gm of about 17 uS is small against 16.8 pF of Miller capacitance. A
-  150 kOhm rhigh resistor in series with the Miller capacitors moves the zero into the left
-  half-plane. The stability bench has not been run yet.
+  150 kOhm rhigh resistor moved the zero into the left half-plane at tt, but rhigh moves by a
+  factor of two between the corners while gm does not, and the slow corner kept 4 degrees. The
+  resistor is now a weak-inversion channel at zero drain voltage, whose conductance follows the gm
+  of the gain stage, and the compressor loop keeps 74.8 degrees or more at the fast corner.
 
 Simulation
 ----------
@@ -180,3 +241,39 @@ Simulation
 Case of the d_cosim path
   ngspice lowers the case of the .vvp path given to d_cosim, so the logic is not found under a
   project path with capitals. The trim bench links the .vvp from a lower-case temporary folder.
+
+Latched operating point at the fixed code
+  Run C of the trim bench started Newton from the end of run A, which is at another code. Newton
+  failed, and ngspice fell back silently to a pseudo-transient from zero that landed on the
+  latched solution. The operating point that op printed was not always the one that .ac solved
+  again. Run C now settles first with a transient at the fixed code from run A's end, takes the
+  operating point with nodesets on that state, and checks both expander biases after the analysis
+  against the transient's end, within 1 %.
+
+Operating point at 0 C
+  Newton reached the settled state but some node kept moving by a few uV between iterations, so
+  it never met the 1 uV node tolerance and fell back to a latch. The operating-point decks use
+  vntol = 10 uV, with the result held to the transient by the 1 % check.
+
+Noise, drift and table operating points
+  The pseudo-transient operating point from zero stopped with a timestep too small in the noise
+  and drift benches, and dc_table did not converge at tt and slow once the DAC and target gained
+  their cascodes. All of them now start from the end of a start-up or trim transient, as above.
+
+Stability bench on the extracted core
+  The cut accepted only x instances on a cut node, and the extraction adds wiring capacitors on e1
+  and e2, so every operating point failed. Capacitor lines of a name, two nodes and a value now
+  stay on the drive side of the cut. Any other element on a cut node still stops the bench.
+
+Dummy loop gain at -180 degrees
+  Cut at vdg, the dummy's loop gain was -41 at DC at the low input level. A second loop, from vdumh
+  through the core follower, the core and the expanders into vlg at the source of xmd, is positive
+  feedback and stayed closed. The cut is now at vdumh, ahead of both followers, where the loop gain
+  is +285 at DC with 81 degrees of margin at tt.
+
+Low-pass check of the stability bench
+  At the low input level the low-pass expander was held within a factor of two of 5 % of the bias,
+  but the compressor itself carried 0.086 uA at the fast corner instead of 0.055 uA, and the core's
+  positive terms add their own DC error, so the check stopped the bench. It is now held within a
+  factor of two of the compressor's own current, which is what the low-pass output carries at DC.
+

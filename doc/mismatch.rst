@@ -18,7 +18,9 @@ Results
 -------
 
 Schematic at tt (1.2 V, 27 C), at the fixed code of the open_loop bench, 50 mismatch samples for each
-group. Every figure is a sigma in % of the mean: f0 at the band-pass peak (BP) and at the low-pass −90°
+group. The table is from the core of commit 1deeacb. The study was not run again after the tuning
+copies became three branches of 3u x 30u, the state followers 0.3u x 9u and the positive-term
+cascodes 6u/6u, so the rows of the tuning copies and the followers describe the earlier sizes. Every figure is a sigma in % of the mean: f0 at the band-pass peak (BP) and at the low-pass −90°
 point (LP), and the bias current of each expander. Bias max is the largest offset of either expander
 bias from 1 uA over the samples, in %; it includes the +2.7 % (BP) and +2.1 % (LP) that the circuit
 shows without mismatch. The budget is the sigma of f0 in %. A count in parentheses gives the samples

@@ -4,7 +4,7 @@ import pya
 
 OUT = "build/gds/gatlog_core.gds"
 
-# devices: name kind w l fingers, then drain gate source (n body vss, p body vdd), top bottom (c),
+# devices: name kind (n, p, or N for a thick-oxide nMOS) w l fingers, then drain gate source (n body vss, p body vdd), top bottom (c),
 # or the nets of a subcircuit in port order; w is the total and fingers are as drawn
 DEVICES = """
 xc1a c 57.7 57.7 1 v1 vss
@@ -18,26 +18,26 @@ xcd2 c 7 7 1 d2 vss
 
 xf1 follower vdd vss v1 v1f vcp vbnl
 xf2 follower vdd vss v2 v2f vcp vbnl
-xfr follower vdd vss ramp rampf vcp vbnl
-xfl follower vdd vss vlohi vlo vcp vbnl
+xfr level vdd vss ramp rampf vcp vbnl
+xfl level vdd vss vlohi vlo vcp vbnl
 
 xr1 n 40 5 8 r1 v1f s1
 xp1a n 40 5 8 p1a vin s1
 xp1b n 40 5 8 p1b vdum s1
 xn1 n 40 5 8 n1 v2f s1
 xkr1 n 6 3 2 d1 v1 r1
-xkp1a n 6 3 2 g1 v1 p1a
-xkp1b n 6 3 2 g1 v1 p1b
-xqp1a n 6 3 2 g1 vdum p1a
-xqp1b n 6 3 2 g1 vdum p1b
+xkp1a n 6 6 2 g1 v1 p1a
+xkp1b n 6 6 2 g1 v1 p1b
+xqp1a n 3 3 1 g1 vdum p1a
+xqp1b n 3 3 1 g1 vdum p1b
 xkn1 n 6 3 2 v1 v1 n1
 
 xr2 n 40 5 8 r2 v2f s2
 xp2 n 40 5 8 p2 v1f s2
 xn2 n 40 5 8 n2 vdum s2
 xkr2 n 6 3 2 d2 v2 r2
-xkp2 n 6 3 2 g2 v2 p2
-xqp2 n 6 3 2 g2 vdum p2
+xkp2 n 6 6 2 g2 v2 p2
+xqp2 n 3 3 1 g2 vdum p2
 xkn2 n 6 3 2 v2 v2 n2
 
 xmd1 p 3 8 1 m1 g1 vdd
@@ -63,27 +63,26 @@ xsd2c n 0.3 10 1 sb2 e2 sl2
 xsl2 n 12 8 3 sl2 vbnl vss
 
 xtmk n 192 3 64 idac idac tmd
-xtm1 n 48 10 16 tmd tmd tm1
-xtm2 n 48 10 16 tm1 tmd tm2
-xtm3 n 48 10 16 tm2 tmd vss
+xtm1 N 48 10 16 tmd tmd tm1
+xtm2 N 48 10 16 tm1 tmd tm2
+xtm3 N 48 10 16 tm2 tmd vss
 xts1 n 1 10 1 ks kd ts1
 xts2 n 1 10 1 ts1 kd ts2
 xts3 n 1 10 1 ts2 kd ts3
 xts4 n 1 10 1 ts3 kd ts4
 xts5 n 1 10 1 ts4 kd ts5
 xts6 n 1 10 1 ts5 kd vss
-xkts n 12 3 4 v1 kt ks
+xkts N 12 3 4 v1 kt ks
 xtd1 n 1 10 1 kd kd td1
 xtd2 n 1 10 1 td1 kd td2
 xtd3 n 1 10 1 td2 kd td3
 xtd4 n 1 10 1 td3 kd td4
 xtd5 n 1 10 1 td4 kd td5
 xtd6 n 1 10 1 td5 kd vss
-xktd n 12 3 4 kt kt kd
-xkt2 n 0.3 10 1 kt2 kt2 kt
-xtp1 n 3 10 1 kp tmd tp1
-xtp2 n 3 10 1 tp1 tmd tp2
-xtp3 n 3 10 1 tp2 tmd vss
+xktd N 12 3 4 kt kt kd
+xtp1 N 3 10 1 kp tmd tp1
+xtp2 N 3 10 1 tp1 tmd tp2
+xtp3 N 3 10 1 tp2 tmd vss
 xktp n 12 3 4 pm idac kp
 
 xpm copy pm0 pm vdd
@@ -95,7 +94,7 @@ xkc2 p 3 3 1 d2 vcp pc2
 xpc3 copy pc3 pm vdd
 xkc3 p 3 3 1 rampsw vcp pc3
 xpc4 copy pc4 pm vdd
-xkc4 p 3 3 1 kt2 vcp pc4
+xkc4 p 3 3 1 kt vcp pc4
 
 xpb p 1 20 1 vcp vcp vdd
 xnb n 4 8 1 vcp vbnl vss
@@ -116,23 +115,30 @@ xs2c n 0.5 0.5 1 t2 prechb vpre
 
 SUBCIRCUITS = {
     "copy": ("d g s", """
-xa p 3 10 1 d g s
-xb p 3 10 1 d g s
-xc p 3 10 1 d g s
-xd p 3 10 1 d g s
-xe p 3 10 1 d g s
-xf p 3 10 1 d g s
-xg p 3 10 1 d g s
-xh p 3 10 1 d g s
-xi p 3 10 1 d g s
-xj p 3 10 1 d g s
+xa1 p 3 10 1 a1 g s
+xa2 p 3 10 1 a2 g a1
+xa3 p 3 10 1 d g a2
+xb1 p 3 10 1 b1 g s
+xb2 p 3 10 1 b2 g b1
+xb3 p 3 10 1 d g b2
+xc1 p 3 10 1 c1 g s
+xc2 p 3 10 1 c2 g c1
+xc3 p 3 10 1 d g c2
 """),
     "follower": ("vdd vss in out vcp vbnl", """
 xboot p 2 20 1 boot vcp vdd
 xlift p 2 1 1 vss in boot
-xa n 1 10 1 boot in fa
-xb n 1 10 1 fa in fb
-xc n 1 10 1 fb in out
+xa n 0.3 3 1 boot in fa
+xb n 0.3 3 1 fa in fb
+xc n 0.3 3 1 fb in out
+xload n 4 8 1 out vbnl vss
+"""),
+    "level": ("vdd vss in out vcp vbnl", """
+xboot p 2 20 1 boot vcp vdd
+xlift p 2 1 1 vss in boot
+xa n 1 6 1 boot in fa
+xb n 1 6 1 fa in fb
+xc n 1 6 1 fb in out
 xload n 4 8 1 out vbnl vss
 """),
 }
@@ -172,16 +178,19 @@ def interleave(groups, units):
 
 
 def centroid(pairs, cascodes):
-    half = [f"{name}*{devices[name]['ng'] // 2}" for name in cascodes + pairs]
-    return [f"~{cascodes[0]}"] + half + half[::-1] + [f"~{cascodes[0]}"]
+    names = cascodes + pairs
+    half = [f"{name}*{devices[name]['ng'] // 2}" for name in names if devices[name]["ng"] > 1]
+    middle = [name for name in names if devices[name]["ng"] == 1]
+    return [f"~{cascodes[0]}"] + half + middle + half[::-1] + [f"~{cascodes[0]}"]
 
 
 ROWS = [
-    ("tuning", "n", "xtmk xtm1 xtm2 xtm3 xtp1 xtp2 xtp3 xktp".split()),
-    ("copies", "p", ["~xpm.xa"] + interleave(COPIES, "xa xb xc xd xe xf xg xh xi xj".split()) + ["~xpm.xa"]),
+    ("thick", "N", "xtm1 xtm2 xtm3 xtp1 xtp2 xtp3 xktd xkts".split()),
+    ("tuning", "n", "xtmk xktp".split()),
+    ("copies", "p", ["~xpm.xa1"] + interleave(COPIES, "xa1 xb1 xc1 xa2 xb2 xc2 xa3 xb3 xc3".split()) + ["~xpm.xa1"]),
     ("diodes", "n", ["~xf1.xa"] + interleave(FOLLOWERS, "xload xa xb xc".split()) + ["~xf1.xa"]),
-    ("misc", "n", "xs1a xs1b xs1c xs2a xs2b xs2c xni xkts xts1 xts2 xts3 xts4 xts5 xts6 xtd1 xtd2 xtd3 xtd4 xtd5 "
-     "xtd6 xktd xkt2 xfd1 xle1 xsd1 xsd1b xsd1c xsl1 xfd2 xle2 xsd2 xsd2b xsd2c xsl2 xnb".split()),
+    ("misc", "n", "xs1a xs1b xs1c xs2a xs2b xs2c xni xts1 xts2 xts3 xts4 xts5 xts6 xtd1 xtd2 xtd3 xtd4 xtd5 "
+     "xtd6 xfd1 xle1 xsd1 xsd1b xsd1c xsl1 xfd2 xle2 xsd2 xsd2b xsd2c xsl2 xnb".split()),
     ("mirrors", "p", "xmk1 xs1ap xs1bp xs2ap xs2bp xmk2".split() + interleave(FOLLOWERS, ["xlift", "xboot"])
      + "xmd1 xmc1 xmo1 xmd2 xmc2 xmo2 xkpm xkc1 xkc2 xkc3 xkc4 xpb xpi".split()),
     ("node2", "n", centroid(["xr2", "xp2", "xn2"], ["xkr2", "xkp2", "xqp2", "xkn2"])),
@@ -208,7 +217,7 @@ QUIET_SPACE = 0.8  # about a third of the coupling of a plain track
 FAN_PITCH = 24.0  # TopMetal2 lines over the rows
 
 # state, replica, reference and follower nets get wider spacing in the channels and between trunks
-QUIET = set("v1 v2 ramp vlohi d1 d2 g1 g2 s1 s2 v1f v2f rampf vlo pm0 pc1 pc2 pc3 pc4 rampsw kt2 "
+QUIET = set("v1 v2 ramp vlohi d1 d2 g1 g2 s1 s2 v1f v2f rampf vlo pm0 pc1 pc2 pc3 pc4 rampsw kt "
             "xf1.fa xf2.fa xfr.fa xfl.fa xf1.boot xf2.boot xfr.boot xfl.boot".split())
 
 ly = pya.Layout()
@@ -267,13 +276,13 @@ def slot_device(slot):
 
 
 def slot_nets(slot, kind):
-    return [{"n": "vss", "p": "vdd"}[kind]] * 3 if slot.startswith("~") else slot_device(slot)[1]["nets"]
+    return [{"n": "vss", "N": "vss", "p": "vdd"}[kind]] * 3 if slot.startswith("~") else slot_device(slot)[1]["nets"]
 
 
 # one MOS: the kit's PCell draws neither a gate contact nor straps between fingers, so the gates get a
 # poly strap below with a contact on the left, the sources a Metal1 bar below and the drains one above
 def draw_mos(kind, w, l, fingers, nets, x, y):
-    cell = pcell("nmos" if kind == "n" else "pmos", w=um(w), l=um(l), ng=str(fingers))
+    cell = pcell({"n": "nmos", "N": "nmosHV", "p": "pmos"}[kind], w=um(w), l=um(l), ng=str(fingers))
     place(cell, x, y)
     strips = boxes(cell, METAL1)
     gates = boxes(cell, POLY)
@@ -339,8 +348,8 @@ trunk_ys = {net: [] for net in global_nets}
 y = 0.0
 row_boxes = []
 for row_name, kind, slots in ROWS:
-    ring_net = "vss" if kind == "n" else "vdd"
-    ring_width = 0.5 if kind == "n" else 1.0  # an ntap1 under 1 um breaks NBL.a
+    ring_net = "vdd" if kind == "p" else "vss"
+    ring_width = 1.0 if kind == "p" else 0.5  # an ntap1 under 1 um breaks NBL.a
     row_nets = []
     for slot in slots:
         for net in slot_nets(slot, kind):
@@ -372,13 +381,13 @@ for row_name, kind, slots in ROWS:
     inner = extents.enlarged(RING_CLEAR, RING_CLEAR)
     inner = pya.DBox(inner.left, ring_bottom + ring_width, inner.right, inner.top)
     outer = inner.enlarged(ring_width, ring_width)
-    tap = "ptap1" if kind == "n" else "ntap1"
+    tap = "ntap1" if kind == "p" else "ptap1"
     side = inner.height()
     place(pcell(tap, w=um(outer.width()), l=um(ring_width)), outer.left, outer.bottom)
     place(pcell(tap, w=um(outer.width()), l=um(ring_width)), outer.left, inner.top)
     place(pcell(tap, w=um(ring_width), l=um(side)), outer.left, inner.bottom)
     place(pcell(tap, w=um(ring_width), l=um(side)), inner.right, inner.bottom)
-    metal_edge = 0.14 if kind == "n" else 0.08
+    metal_edge = 0.08 if kind == "p" else 0.14
     metal = outer.enlarged(-metal_edge, -metal_edge)
     for edge in (pya.DBox(metal.left, metal.bottom, metal.right, inner.bottom - metal_edge),
                  pya.DBox(metal.left, inner.top + metal_edge, metal.right, metal.top),

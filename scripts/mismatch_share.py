@@ -16,7 +16,7 @@ CONFIG = ROOT / "signoff" / "gatlog.toml"
 CIRCUITS = ROOT / "circuits"
 OUT = ROOT / "build" / "mismatch"
 
-MOS = {"sg13_lv_nmos", "sg13_lv_pmos"}
+MOS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 PASSIVE = {"cap_cmim", "rhigh", "rppd", "rsil"}
 SWITCH = "mm_ok=0"
 FIGURES = ("f0_hz", "f0_bp_hz", "f0_lp_hz", "bias_bp_ua", "bias_lp_ua")

@@ -3,7 +3,7 @@
 import re
 from dataclasses import dataclass
 
-MOS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
+MOS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p", "sg13_hv_nmos": "n", "sg13_hv_pmos": "p"}
 RAIL_MARGIN = 0.005
 PASSIVE = {"cap_cmim", "rhigh", "rppd", "rsil"}
 
@@ -20,9 +20,10 @@ class Device:
     gate: str
     source: str
     bulk: str
+    model: str
 
     def probe(self, quantity):
-        return f"@n.{self.path}.nsg13_lv_{'nmos' if self.kind == 'n' else 'pmos'}[{quantity}]"
+        return f"@n.{self.path}.n{self.model}[{quantity}]"
 
 
 def logical_lines(text):
@@ -89,7 +90,7 @@ def flatten(subcircuits, instance, nodes, cell, path=""):
         if child in MOS:
             if len(connected) != 4:
                 raise TableError(f"{here}.{name} has {len(connected)} terminals")
-            devices.append(Device(f"{here}.{name}", MOS[child], *connected))
+            devices.append(Device(f"{here}.{name}", MOS[child], *connected, child))
         elif child in subcircuits:
             devices += flatten(subcircuits, name, connected, child, f"{here}.")
         elif child not in PASSIVE:

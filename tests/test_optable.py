@@ -21,7 +21,7 @@ xtwo vdd vss mid out cell
 
 
 def device(path, kind="n", drain="d", gate="g", source="s"):
-    return optable.Device(path, kind, drain, gate, source, "0")
+    return optable.Device(path, kind, drain, gate, source, "0", f"sg13_lv_{'nmos' if kind == 'n' else 'pmos'}")
 
 
 class Flatten(unittest.TestCase):
@@ -40,6 +40,13 @@ class Flatten(unittest.TestCase):
     def test_probe_names_the_kit_device(self):
         self.assertEqual(device("xdut.xm", "p").probe("ige"), "@n.xdut.xm.nsg13_lv_pmos[ige]")
         self.assertEqual(device("xdut.xm").probe("ids"), "@n.xdut.xm.nsg13_lv_nmos[ids]")
+
+    def test_thick_oxide_device_keeps_its_model(self):
+        netlist = NETLIST.replace("xload b b vss vss sg13_lv_nmos", "xload b b vss vss sg13_hv_nmos")
+        devices = {item.path: item for item in optable.flatten(optable.read_subcircuits(netlist), "xdut",
+                                                                 ["vdd", "0", "in", "out"], "top")}
+        self.assertEqual(devices["xdut.xtwo.xload"].probe("ids"), "@n.xdut.xtwo.xload.nsg13_hv_nmos[ids]")
+        self.assertEqual(devices["xdut.xone.xsw"].probe("ids"), "@n.xdut.xone.xsw.nsg13_lv_nmos[ids]")
 
     def test_wrong_port_count_fails(self):
         with self.assertRaises(optable.TableError):

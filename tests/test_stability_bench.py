@@ -95,6 +95,50 @@ class CutTest(unittest.TestCase):
             stability.cut(garbled, "child", "n", "gates")
 
 
+EXTRACTED = (ROOT / "tests" / "cases" / "stability" / "extracted_driver.spice").read_text()
+
+
+class ExtractedCutTest(unittest.TestCase):
+    def test_gates_move_and_wiring_stays(self):
+        text, added = stability.cut(EXTRACTED, "core", "e1", "gates")
+        self.assertEqual(added, ["e1", "e1_load"])
+        lines = text.splitlines()
+        self.assertEqual(lines[0], ".subckt core_probe vdd vss vbnl d1 s1 e1 e1_load")
+        self.assertTrue(lines[4].startswith("X3 s1 e1_load sa1 vss sg13_lv_nmos"))
+        self.assertTrue(lines[5].startswith("X4 sa1 e1_load vss vss sg13_lv_nmos"))
+        for kept in ("X0 vdd d1 e1 vss", "X1 e1 vbnl vss vss", "X2 vss vbnl e1 vss", "Cw0 d1 e1 2.63128e-15",
+                     "Cw1 e1 sa1 3.39015e-15", "Cw2 e1 vss 1.49429e-14"):
+            self.assertIn(kept, text)
+        self.assertEqual(text.count("e1_load"), 3)
+
+    def test_garbled_capacitor_on_the_node_fails(self):
+        for bad in ("Cw2 e1 vss", "Cw2 e1 vss 1.5e-14 m=2", "Cw2 e1 vss {cwire}", "Cw2 e1 vss 1.5x",
+                    "Cw2 e1 e1 1.5e-14"):
+            with self.subTest(bad=bad), self.assertRaises(BenchError):
+                stability.cut(EXTRACTED.replace("Cw2 e1 vss 1.49429e-14", bad), "core", "e1", "gates")
+
+    def test_other_element_on_the_node_fails(self):
+        for bad in ("Rw2 e1 vss 12", "Mw2 s1 e1 vss vss nmos", "Dw2 vss e1 dnw"):
+            with self.subTest(bad=bad), self.assertRaises(BenchError):
+                stability.cut(EXTRACTED.replace("Cw2 e1 vss 1.49429e-14", bad), "core", "e1", "gates")
+
+    def test_capacitors_only_give_no_drive_side(self):
+        driverless = "\n".join(line for line in EXTRACTED.splitlines() if not line.startswith(("X0", "X1", "X2")))
+        with self.assertRaises(BenchError):
+            stability.cut(driverless + "\n", "core", "e1", "gates")
+
+    def test_extraction_without_net_names_fails(self):
+        unnamed = EXTRACTED.replace(" e1 ", " net_230_68_126_39 ")
+        with self.assertRaisesRegex(BenchError, "no node e1"):
+            stability.cut(unnamed, "core", "e1", "gates")
+
+    def test_dummy_cut_opens_both_followers(self):
+        text, added = stability.cut((ROOT / "circuits" / "gatlog_compressor.spice").read_text(),
+                                    "gatlog_compressor", *stability.CUTS["dummy"][1:])
+        moved = [line.split()[0] for line in text.splitlines() if "vdumh_load" in line.split(";")[0]]
+        self.assertEqual(sorted(moved[1:]), ["xfa", "xfb"])
+        self.assertIn("xcf vdumh vdg cap_cmim", text)
+
 class ProbeNetlistTest(unittest.TestCase):
     def test_child_and_top_cuts_reach_the_top_ports(self):
         cuts = {"inner": ("child", "n", "gates"), "outer": ("top", "p", ("xtwo",))}
@@ -192,18 +236,43 @@ class NodesetTest(unittest.TestCase):
             stability.nodesets("vdd#branch = 1e-6\n")
 
 
+class StartTest(unittest.TestCase):
+    GUESS = (".nodeset v(in)=4.1e-01\n.nodeset v(xdut.ramp)=6.3e-01\n.nodeset v(ramp_reset)=1.2e+00\n"
+             ".nodeset v(xdut.vlg)=1.37e-01\n")
+
+    def test_own_start_comes_first(self):
+        tries = stability.starts("free", self.GUESS)
+        self.assertEqual(tries[0], ".nodeset v(xdut.ramp)={vdd}\n")
+        self.assertEqual(tries[1], ".nodeset v(xdut.ramp)={vdd}\n.nodeset v(in)=4.1e-01\n"
+                                   ".nodeset v(ramp_reset)={vdd*0}\n.nodeset v(xdut.vlg)=1.37e-01\n")
+
+    def test_guess_keeps_every_other_node(self):
+        self.assertEqual(stability.starts("high", self.GUESS),
+                         ["", ".nodeset v(in)=4.1e-01\n.nodeset v(xdut.ramp)=6.3e-01\n"
+                              ".nodeset v(ramp_reset)={vdd*1}\n.nodeset v(xdut.vlg)=1.37e-01\n"])
+
+    def test_first_point_starts_from_nothing(self):
+        self.assertEqual(stability.starts("low", ""), [""])
+
 class BiasCheckTest(unittest.TestCase):
     def test_within_passes(self):
-        stability.bias_check("high", "bias_bp = 1.05e-6\nbias_lp = 2.1e-6\n", 1.0)
+        stability.bias_check("high", "bias_bp = 1.05e-6\nbias_lp = 2.1e-6\ncompressor = 2.0e-6\n", 1.0)
+        stability.bias_check("low", "bias_bp = 1.05e-6\nbias_lp = 1.5e-7\ncompressor = 8.6e-8\n", 1.0)
+
+    def test_low_pass_held_to_the_compressor_current(self):
+        for lp, compressor in ((2.5e-7, 1e-7), (1e-7, 2.5e-7)):
+            with self.assertRaises(BenchError):
+                stability.bias_check("low", f"bias_bp = 1e-6\nbias_lp = {lp}\ncompressor = {compressor}\n", 1.0)
 
     def test_latched_output_fails_in_both_orders(self):
         for bp, lp in ((1.0e-6, 7e-11), (7e-11, 2.0e-6)):
             with self.assertRaises(BenchError):
-                stability.bias_check("high", f"bias_bp = {bp}\nbias_lp = {lp}\n", 1.0)
+                stability.bias_check("high", f"bias_bp = {bp}\nbias_lp = {lp}\ncompressor = 2e-6\n", 1.0)
 
     def test_missing_value_fails(self):
-        with self.assertRaises(BenchError):
-            stability.bias_check("high", "bias_bp = 1e-6\n", 1.0)
+        for log in ("bias_bp = 1e-6\n", "bias_bp = 1e-6\nbias_lp = 2e-6\n"):
+            with self.assertRaises(BenchError):
+                stability.bias_check("high", log, 1.0)
 
 
 if __name__ == "__main__":

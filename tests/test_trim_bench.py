@@ -55,9 +55,6 @@ class BiasCheckTest(unittest.TestCase):
             trim.bias_check("B", "bias_bp = 1e-6\n", scale=1.0)
 
 
-if __name__ == "__main__":
-    unittest.main()
-
 
 class FinalState(unittest.TestCase):
     def test_known_answer(self):
@@ -67,3 +64,70 @@ class FinalState(unittest.TestCase):
     def test_missing_node_fails(self):
         with self.assertRaises(trim.BenchError):
             trim.final_state("v(in)[length(time)-1] = 4.8e-01\n", ["xdut.xcore.v1", "in"])
+
+
+class FixedCodeTest(unittest.TestCase):
+    def test_known_code(self):
+        self.assertEqual(trim.fixed_code("* tuning code at tt\n.param fixed_code=24\n"), 24)
+        self.assertEqual(trim.fixed_code(".PARAM fixed_code = 7 \n"), 7)
+
+    def test_missing_fails(self):
+        with self.assertRaises(trim.BenchError):
+            trim.fixed_code("* fixed_code=24\n.param other=3\n")
+
+    def test_garbled_fails(self):
+        for text in (".param fixed_code=2x4\n", ".param fixed_code=64\n", ".param fixed_code=-1\n",
+                     ".param fixed_code=24\n.param fixed_code=25\n"):
+            with self.assertRaises(trim.BenchError):
+                trim.fixed_code(text)
+
+
+class CodeSourcesTest(unittest.TestCase):
+    def test_bits_of_a_known_code(self):
+        lines = trim.code_sources(24, 1).splitlines()
+        self.assertIn("vcode4 code4 0 {vdd*1}", lines)
+        self.assertIn("vcode3 code3 0 {vdd*1}", lines)
+        for bit in (5, 2, 1, 0):
+            self.assertIn(f"vcode{bit} code{bit} 0 {{vdd*0}}", lines)
+        self.assertIn("vhalf half 0 {vdd*1}", lines)
+
+    def test_ramped_sources(self):
+        lines = trim.code_sources(1, 0, 10e-6).splitlines()
+        self.assertIn("vcode0 code0 0 pwl(0 0 1e-05 {vdd*1})", lines)
+        self.assertIn("vcode5 code5 0 pwl(0 0 1e-05 {vdd*0})", lines)
+        self.assertIn("vhalf half 0 pwl(0 0 1e-05 {vdd*0})", lines)
+
+
+class SameSolutionTest(unittest.TestCase):
+    def log(self, bp, lp):
+        return f"bias_bp = {bp}\nbias_lp = {lp}\n"
+
+    def test_same_passes(self):
+        trim.same_solution("C", self.log(1.0e-6, 0.95e-6), self.log(1.008e-6, 0.945e-6))
+
+    def test_other_solution_fails_in_both_orders(self):
+        for op in (self.log(1.015e-6, 0.95e-6), self.log(1.0e-6, 0.935e-6)):
+            with self.assertRaises(trim.BenchError):
+                trim.same_solution("C", self.log(1.0e-6, 0.95e-6), op)
+
+    def test_latch_fails(self):
+        with self.assertRaises(trim.BenchError):
+            trim.same_solution("C", self.log(1.0e-6, 1.0e-6), self.log(1.9e-10, 1.2e-10))
+
+    def test_last_print_counts(self):
+        op = self.log(1.0e-6, 1.0e-6) + self.log(1.9e-10, 1.2e-10)
+        with self.assertRaises(trim.BenchError):
+            trim.same_solution("C", self.log(1.0e-6, 1.0e-6), op)
+
+    def test_missing_or_garbled_fails(self):
+        with self.assertRaises(trim.BenchError):
+            trim.same_solution("C", self.log(1.0e-6, 1.0e-6), "bias_bp = 1e-6\n")
+        for bad in ("nan", "inf", "0", "-1e-6"):
+            with self.assertRaises(trim.BenchError):
+                trim.same_solution("C", self.log(bad, 1.0e-6), self.log(1.0e-6, 1.0e-6))
+        with self.assertRaises(trim.BenchError):
+            trim.same_solution("C", self.log(1.0e-6, 1.0e-6), self.log("nan", 1.0e-6))
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -9,7 +9,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
+import trim  # noqa: E402
 from ngrun import BenchError, ngspice, value  # noqa: E402
 
 TOP = "gatlog"
@@ -358,11 +360,13 @@ wrdata stability_{condition}.txt {' '.join(columns)}
 
 
 def starts(condition, guess):
-    """Nodesets to try in turn: the operating point's own, then the last point solved.
+    """Nodesets to try in turn: the guess (a settled transient or the last point solved), then the
+    operating point's own.
 
-    The extracted core often fails every DC homotopy and the pseudo-transient from zero, and a point
-    solved at another input level brings it within reach. The nodes that the deck's sources hold keep
-    their nodesets, at this point's own levels: the pseudo-transient from the guess failed without them.
+    The extracted core often fails every DC homotopy and the pseudo-transient from zero, and a settled
+    state or a point solved at another input level brings it within reach. The nodes that the deck's
+    sources hold keep their nodesets, at this point's own levels: the pseudo-transient from the guess
+    failed without them.
     """
     setting = CONDITIONS[condition]
     own = setting.get("start", {})
@@ -376,7 +380,7 @@ def starts(condition, guess):
             lines.append(f".nodeset v({node})={{vdd*{setting[DRIVEN[node]]}}}")
         elif node not in own:
             lines.append(line)
-    return [first, first + "".join(line + "\n" for line in lines)]
+    return [first + "".join(line + "\n" for line in lines), first]
 
 
 def operating_point(condition, netlist, folder, guess):
@@ -407,6 +411,22 @@ def bias_check(condition, log, scale):
                          f"of 2 of the compressor's {expected * 1e6:.4f} uA (latched or wrong operating point)")
 
 
+def state_nodesets(state):
+    """Nodeset lines from the node voltages at the end of a transient."""
+    if not state:
+        raise BenchError("no settled state to start the operating points from")
+    return "".join(f".nodeset v({node})={voltage:.9g}\n" for node, voltage in state.items())
+
+
+def settle_deck(condition, code, nodes):
+    """The trim bench's start-up transient at the fixed code, with the input DC of this operating point."""
+    text = trim.settle_deck(f"stability_start_{condition}", code, 1, nodes)
+    quiet = "iin 0 in dc 0\n"
+    if text.count(quiet) != 1:
+        raise BenchError("the settling deck holds no single input source to set the input DC with")
+    return text.replace(quiet, f"iin 0 in dc {{{CONDITIONS[condition]['level']}u*ibias_scale}}\n")
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
@@ -416,10 +436,17 @@ def main():
         raise BenchError(f"no operating point measures {', '.join(sorted(unused))}")
 
     figures, margin_of, failures = {}, {}, []
-    # each operating point on its own, so that one that fails still leaves the others' figures
+    # each operating point on its own, so that one that fails still leaves the others' figures; the
+    # points with the target off start from the end of a start-up at their own input DC, because at tt
+    # the pseudo-transient from zero or from the other level stopped with a timestep too small
+    code = trim.fixed_code((ROOT / "benches" / "fixed_code.inc").read_text())
+    nodes = trim.state_nodes()
     guess = ""
     for condition in CONDITIONS:
         try:
+            if not CONDITIONS[condition]["trim"]:
+                log = ngspice(settle_deck(condition, code, nodes), f"stability_start_{condition}", folder)
+                guess = state_nodesets(trim.final_state(log, nodes))
             start = operating_point(condition, netlist, folder, guess)
             log = ngspice(deck(condition, netlist, start), f"stability_{condition}", folder)
             bias_check(condition, log, scale)

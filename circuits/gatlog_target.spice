@@ -12,12 +12,8 @@ xoff vtref trim_en vdd vdd sg13_lv_pmos w=0.5u l=0.5u ; parks the line at vdd wh
 xvu vn vtref vdd vdd sg13_lv_pmos w=6u l=10u ng=2
 xvn vn vn vss vss sg13_lv_nmos w=0.5u l=20u ; long, so that vn keeps a few UT at the fast corner
 xvm vcas vn vss vss sg13_lv_nmos w=0.5u l=20u
-xvd1 vd1 vcas vdd vdd sg13_lv_pmos w=0.15u l=10u ; 0.15u/60u in six parts, 1/200 of a cascode unit's density
-xvd2 vd2 vcas vd1 vdd sg13_lv_pmos w=0.15u l=10u
-xvd3 vd3 vcas vd2 vdd sg13_lv_pmos w=0.15u l=10u
-xvd4 vd4 vcas vd3 vdd sg13_lv_pmos w=0.15u l=10u
-xvd5 vd5 vcas vd4 vdd sg13_lv_pmos w=0.15u l=10u
-xvd6 vcas vcas vd5 vdd sg13_lv_pmos w=0.15u l=10u
+xvd vcas vcas vdd vdd sg13_lv_pmos w=0.15u l=60u ; 1/200 of a cascode unit's density; one device, because the
+* floating middle nodes of a six-part stack stopped the slow-corner start-up with a timestep too small
 xvoff vcas trim_en vdd vdd sg13_lv_pmos w=0.5u l=0.5u
 
 * currents: 30 units into the low side, 240 into the high side, each under a cascode of 0.25u/0.5u a unit

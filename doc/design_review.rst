@@ -26,9 +26,9 @@ marked pending has not been made.
        dummy and expanders have their sources on vlg, and the ORA common-gate input is biased
        from vlg.
      - dc_table bench, with the project's own row exponential_saturation (5 UT or more for every
-       exponential device): the core pairs keep 228 mV at tt and 161 mV (5.5 UT) at fast; the row
-       is met at tt and slow and missed at fast, where the vlg-sourced devices and the low target
-       device sit at 83 to 107 mV.
+       exponential device): on the extracted core the least drain voltage is 9.2 UT at tt and
+       5.19 UT at fast (core n1, 153 mV), and 5.10 UT at ff, 70 C and 1.1 V (Crossings of the
+       ranges).
    * - R2
      - The mirror of a positive term puts its node capacitance Cm in the signal path, where it
        acts as -Cm. Large mirrors move the band-pass peak to 1348 Hz or oscillate.
@@ -180,8 +180,8 @@ Three further cases on the plan, numbered 1 to 3, were taken with this first cut
      - The vlg regulator is a feedback loop with a 0.6 pF dominant pole and a load that moves
        from about 2 to 7 uA, and no bench showed its stability.
      - The stability bench now cuts the regulator loop and measures it at input DC of 0.05 and 2
-       times the class-A bias, which moves its sink current from 2.4 to 6.5 uA: 81 to 86 degrees
-       at tt and slow. The plan's 7 uA end is not reached by the input DC alone.
+       times the class-A bias, which moves its sink current from 2.4 to 7.3 uA: 76.8 degrees or
+       more at every corner on the extracted core.
      - Stability bench, row stability.
 
 Third review
@@ -208,33 +208,40 @@ sign-off figures of the last whole run are in the README.
      - The share of each device group was measured on 50 samples each (Mismatch share of f0):
        at tt the core pairs give 0.85 % sigma, the positive-term mirrors 1.15 % and the tuning
        copies 1.47 %, against about 0.25 % a group; followers, constant term and source drivers
-       stay under 0.1 %. Resizing the pairs and mirrors has not been done.
+       stay under 0.1 %. Resizing the pairs and mirrors has not been done, and row f0_mismatch
+       is missed: the tt samples spread from 942 to 1033 Hz on the low-pass side of the window.
      - Row f0_mismatch at every corner; the share table.
    * - 2
      - The band-pass peak and the low-pass -90 degree point differ by 2.9 % at tt.
      - Costs margin
-     - Not fixed. The ratio of the low-pass to the band-pass response shows 3.1 degrees of excess
-       lag in the node-2 integrator at 1 kHz at the slow corner, which matches the follower poles
-       (about 50 kHz) and the positive-term mirror pole (about 54 kHz) together. Crep is 4 % larger
-       than C, which balances the state nodes' extra parasitics and centres the two figures on the
-       window at tt and slow, but the split itself remains.
+     - Not fixed. With the core extracted the split is 4.2 % at tt (1010.9 and 969.3 Hz) and 4 to
+       5 % at every corner and crossing. At 1 kHz the low-pass output lags the band-pass output by
+       2.35 degrees beyond 90: 1.5 degrees in the node-2 integrator (v2 against v1) and 0.8 degrees
+       between the two expanders, which vlg and vdum move by about 1 % of the signal. Holding vlg
+       and vdum still with 1 uF in a development run closed the split by 0.6 %, removing the wiring
+       capacitance of the mirror nodes by 0.4 %, and a capacitor from v1 into the node-2 mirror
+       widened it, so the node-2 lag is not the mirror pole alone. The cause is not found. Crep is
+       4 % larger than C, which keeps the midpoint of the two figures near 1000 Hz.
      - Trim bench, f0_bp_hz and f0_lp_hz.
    * - 3
      - At ff, 70 C and 1.1 V the trim gave 1417 Hz and THD was 1.44 %; at tt, 0 C with bcs
        passives and ibias x1.1 the code fell to 10.
      - Breaks f0 and thd at a corner
-     - THD is met at fast (0.35 % in the whole sign-off run) after the ORA compensation. The
-       fast corner still trims to code 0: the nMOS master of the tuning chain sits at 1.6 UT
-       and its copy carries 1/10.7 of the DAC current against 1/16 (Design failures, Tuning
-       master at the fast corner). The crossing runs have not been made.
-     - Trim and thd benches at every corner.
+     - THD is met at fast (0.36 %) after the ORA compensation. The tuning master and its copies
+       are now thick-oxide nMOS, whose diode keeps its drain voltage at the fast corner, and the
+       pMOS copies are denser (Design failures, Tuning master at the fast corner). The fast corner
+       trims to code 15 and 1026.9 Hz, and ff, 70 C at 1.1 V to code 15 and 970.7 Hz (Crossings of
+       the ranges).
+     - Trim and thd benches at every corner; the crossing runs.
    * - 4
      - Mismatch moves an expander's bias by up to 25 %, which stops the trim bench at its 10 %
        check and leaves DC at a DC-free output.
      - Breaks f0_mismatch
      - The share table gives the spread of both expander biases for each group: the mirrors move
-       the low-pass bias by up to 11.5 % on their own and all groups together by up to 15.7 %. No
-       resize yet.
+       the low-pass bias by up to 11.5 % on their own and all groups together by up to 15.7 %. At
+       the fast corner the positive terms are also 1 to 2 % strong from the kit's drain dependence,
+       which leaves the low-pass bias 8.6 % high without mismatch (Design failures, Positive terms
+       at the fast corner), so two of six fast samples stop at the 10 % check. No resize yet.
      - Rows f0_mismatch and f0_drift_mismatch, which run the 10 % check on every sample.
    * - 5
      - The trim bench stopped with a timestep too small at node ibias in five of six slow samples,
@@ -242,13 +249,17 @@ sign-off figures of the last whole run are in the README.
      - Breaks every row at slow
      - ibias and iptat are Norton sources (benches/supply.inc). A B-source current for iptat
        stopped the operating point, so iptat is a linear source controlled by a node at
-       T/300.15 K. The operating points try gmin stepping before the pseudo-transient, and runs B
-       and C of the trim start from the end of run A.
+       T/300.15 K. Every operating point now starts from the end of a start-up or trim transient,
+       with nodesets and a check that it is the same solution (Design failures, Latched operating
+       point at the fixed code). A six-part stack of 0.15u/10u in the DAC's and target's cascode
+       bias stopped the slow-corner start-up with a timestep too small at node ibias; it is one
+       0.15u/60u device now.
      - Every bench at every corner; rows f0_mismatch at slow.
    * - 6
      - The vlg regulator loop had no stability run.
      - Unknown margin
-     - Same as case 4 above.
+     - Same as case 4 above: the regulator keeps 76.8 degrees or more over a sink of 2.36 to
+       7.25 uA.
      - Stability bench.
    * - 7
      - dc_table did not reject a latched operating point, and the checks inside the deck benches
@@ -256,8 +267,10 @@ sign-off figures of the last whole run are in the README.
      - Check could pass wrongly
      - dc_table is a command bench whose drain-voltage and leakage arithmetic is in
        scripts/optable.py with unit tests, and which fails unless both expander biases are within
-       10 %. The settling check of the startup deck still has no unit test.
-     - tests/test_optable.py; dc_table at every corner.
+       10 %. It now takes its operating point from the end of a start-up transient with the target
+       powered, and fails unless the biases match that transient within 1 %. The settling check of
+       the startup deck still has no unit test.
+     - tests/test_optable.py, tests/test_dc_table_bench.py; dc_table at every corner.
    * - 8
      - The target pair had 14,400 um2 of gate against an offset budget that needs a few hundred.
      - Costs area
@@ -275,23 +288,28 @@ sign-off figures of the last whole run are in the README.
      - Leakage equal on the replica and the state nodes does not cancel; the 240 um2 followers drew
        114 pA at ff, 70 C.
      - Breaks f0 at fast
-     - Followers at a ninth of the channel charge with a bootstrapped drain, pMOS-only replica
-       switches, a short source-driver follower. The state nodes still leak 47 pA at the fast
-       corner, and the DAC output leaks 1.6 % of its current (whole sign-off run).
+     - Bootstrapped follower drains, pMOS-only replica switches, a short source-driver follower;
+       then state followers of 0.3u x 9u and ramp and target followers of 1u x 18u at a lower VGS,
+       and cascodes on every DAC cell and target leg. On the extracted core the largest leakage
+       into an Itun node is 17.7 pA at the fast corner (v1), and the largest line leakage 0.19 %.
      - dc_table rows leakage and line_leakage at every corner.
    * - S2
      - After a 27 C trim the ratio errors that the trim removed come back scaled by T0/T.
      - Breaks f0 over temperature
-     - iptat feeds the DAC reference. The drift bench found the core current rising 16 % more than
-       Itun from 0 to 70 C at tt, from the tuning master's low drain voltage; that fix is open.
+     - iptat feeds the DAC reference. The tuning master, the iptat diode and the vbpd diode now
+       keep their drain voltages at the fast corner, which took the rise of Itun against iptat
+       from 6.3 % to about 1 % between 10 and 70 C at ff. The drift bench gave 1044.7 Hz at the
+       fast corner in a development run (trim at 0 C kept at 70 C).
      - Drift bench, rows f0_drift and f0_drift_mismatch.
    * - S3
      - A diode lifted by a follower is a two-pole loop, and none was in the stability list.
      - Breaks stability
      - The dummy now has its own follower for its gate and a matched one for the core gates, with
        2 pF across its follower; the low target leg has 2 pF on its drain. The bench cuts the
-       dummy, both target legs (with and without Crep) and the regulator. The dummy's cut shows a
-       loop gain of -180 degrees at DC, so it gives no margin yet.
+       dummy, both target legs (with and without Crep) and the regulator. Cut at vdg the dummy
+       showed -180 degrees at DC, because a second, positive loop through the core into vlg stayed
+       closed; cut at vdumh it keeps 80.8 degrees or more, and the target legs 63.6 degrees or
+       more at every corner.
      - Stability bench.
    * - S4
      - Group budgets near 1 % add to 2 % for the core loop, and 8 samples know a sigma to 27 %.
@@ -304,5 +322,5 @@ sign-off figures of the last whole run are in the README.
      - Recovery could pass with a latch
      - The recovery bench measures its own f0 by .ac and applies 1.1 uA peak tones at 0.71 f0 and
        at f0, 20 ms each, checking both expander biases after each.
-     - Recovery bench, row recovery: 0.40 to 0.91 ms in the whole sign-off run, with the core
-       extracted.
+     - Recovery bench, row recovery: 0.62 to 0.99 ms on the extracted core in a development run
+       at the three corners.

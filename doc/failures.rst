@@ -67,6 +67,13 @@ Leakage of the wide current units
   line leakage at the fast corner fell to 0.19 % or less. At the slow corner the high-leg cascode
   runs in triode, with its units still at 7 UT.
 
+Cascode bias stack at the slow corner
+  The cascode gate of the DAC and of the target legs came from a 0.15u/60u pMOS diode built as six
+  10u parts. During the slow-corner start-up, while vbpd was still charging the 3u/25u units, a
+  middle node of the stack jumped by 0.6 V between two steps, and the transient stopped with a
+  timestep too small at node ibias in the startup, thd, dc_table and trim benches. The diode is one
+  0.15u/60u device now, and the same decks settle.
+
 vbp filter
   Each 4u/4u vbp unit tunnels 5 pA through its gate at tt and 25 pA at the fast corner, so a
   filter resistor on the 26-unit vbp line would have to stay below about 0.15 MOhm to hold the
@@ -276,4 +283,9 @@ Low-pass check of the stability bench
   but the compressor itself carried 0.086 uA at the fast corner instead of 0.055 uA, and the core's
   positive terms add their own DC error, so the check stopped the bench. It is now held within a
   factor of two of the compressor's own current, which is what the low-pass output carries at DC.
+
+Stability operating points at tt
+  With the cascoded DAC and target, the stability bench found no operating point at tt at either
+  input level, from zero or from the other level's solution. Each point with the target off now
+  starts from the end of a start-up transient at its own input DC.
 

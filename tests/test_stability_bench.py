@@ -240,19 +240,47 @@ class StartTest(unittest.TestCase):
     GUESS = (".nodeset v(in)=4.1e-01\n.nodeset v(xdut.ramp)=6.3e-01\n.nodeset v(ramp_reset)=1.2e+00\n"
              ".nodeset v(xdut.vlg)=1.37e-01\n")
 
-    def test_own_start_comes_first(self):
+    def test_guess_comes_first(self):
         tries = stability.starts("free", self.GUESS)
-        self.assertEqual(tries[0], ".nodeset v(xdut.ramp)={vdd}\n")
-        self.assertEqual(tries[1], ".nodeset v(xdut.ramp)={vdd}\n.nodeset v(in)=4.1e-01\n"
+        self.assertEqual(tries[0], ".nodeset v(xdut.ramp)={vdd}\n.nodeset v(in)=4.1e-01\n"
                                    ".nodeset v(ramp_reset)={vdd*0}\n.nodeset v(xdut.vlg)=1.37e-01\n")
+        self.assertEqual(tries[1], ".nodeset v(xdut.ramp)={vdd}\n")
 
     def test_guess_keeps_every_other_node(self):
         self.assertEqual(stability.starts("high", self.GUESS),
-                         ["", ".nodeset v(in)=4.1e-01\n.nodeset v(xdut.ramp)=6.3e-01\n"
-                              ".nodeset v(ramp_reset)={vdd*1}\n.nodeset v(xdut.vlg)=1.37e-01\n"])
+                         [".nodeset v(in)=4.1e-01\n.nodeset v(xdut.ramp)=6.3e-01\n"
+                          ".nodeset v(ramp_reset)={vdd*1}\n.nodeset v(xdut.vlg)=1.37e-01\n", ""])
 
     def test_first_point_starts_from_nothing(self):
         self.assertEqual(stability.starts("low", ""), [""])
+
+class StateNodesetsTest(unittest.TestCase):
+    def test_known_lines(self):
+        self.assertEqual(stability.state_nodesets({"xdut.v1": 0.5, "in": 0.55}),
+                         ".nodeset v(xdut.v1)=0.5\n.nodeset v(in)=0.55\n")
+
+    def test_empty_state_fails(self):
+        with self.assertRaises(BenchError):
+            stability.state_nodesets({})
+
+
+class SettleDeckTest(unittest.TestCase):
+    def setUp(self):
+        self.saved = stability.trim.settle_deck
+
+    def tearDown(self):
+        stability.trim.settle_deck = self.saved
+
+    def test_input_dc_of_the_point(self):
+        stability.trim.settle_deck = lambda *args, **kwargs: "iin 0 in dc 0\nrin in 0 1g\n"
+        self.assertEqual(stability.settle_deck("low", 27, []), "iin 0 in dc {-0.95u*ibias_scale}\nrin in 0 1g\n")
+        self.assertEqual(stability.settle_deck("high", 27, []), "iin 0 in dc {1.0u*ibias_scale}\nrin in 0 1g\n")
+
+    def test_missing_input_source_fails(self):
+        stability.trim.settle_deck = lambda *args, **kwargs: "rin in 0 1g\n"
+        with self.assertRaises(BenchError):
+            stability.settle_deck("low", 27, [])
+
 
 class BiasCheckTest(unittest.TestCase):
     def test_within_passes(self):

@@ -9,8 +9,9 @@ approximation sets the tuning current so that a replica integrator, charged for 
 1.511 kHz bench clock, reaches the gate difference n·UT·ln64 of a weak-inversion pair, which puts the
 centre at ln64/(2πT) independently of capacitance, slope factor and temperature.
 
-Every block is a hand-written SPICE subcircuit at transistor level on the kit's sg13_lv devices, cap_cmim
-and rhigh. The core is drawn in KLayout from the kit's PCells (layout/gatlog_core.py), and every bench
+Every block is a hand-written SPICE subcircuit at transistor level on the kit's thin-oxide sg13_lv
+devices, with thick-oxide sg13_hv nMOS where a weak-inversion diode must keep its drain voltage at
+the fast corner (the tuning master and the constant-term cascodes), and on cap_cmim. The core is drawn in KLayout from the kit's PCells (layout/gatlog_core.py), and every bench
 simulates its extraction. The trim logic is SystemVerilog and runs in ngspice through d_cosim, with kit
 standard cells at transistor level between the logic and the analog pins. The tuning current is
 mirrored from iptat, a current proportional to absolute temperature, so that Itun/(n·UT) and f0 hold
@@ -107,6 +108,6 @@ nine runs) and the 21 trim runs take most of it.
 | rtl/ | the trim logic and its d_cosim wrapper |
 | benches/ | ngspice decks and command benches; fixed_code.inc holds the tt trim code |
 | scripts/ | the measurement code that benches use (measure.py, optable.py, recovery.py), ngrun.py, which runs ngspice for the command benches, and the design-time mismatch study |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations, the locked limits, the pending list and the configuration of the crossing runs |
 | tests/ | unit tests of measure.py and the trim-logic tests |
-| doc/ | design review, failure notes, dynamic range, mismatch shares, the recorded attempts and the layout picture |
+| doc/ | design review, failure notes, dynamic range, mismatch shares, the crossing runs, the recorded attempts and the layout picture |

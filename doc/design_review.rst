@@ -209,7 +209,7 @@ sign-off figures of the last whole run are in the README.
        at tt the core pairs give 0.85 % sigma, the positive-term mirrors 1.15 % and the tuning
        copies 1.47 %, against about 0.25 % a group; followers, constant term and source drivers
        stay under 0.1 %. Resizing the pairs and mirrors has not been done, and row f0_mismatch
-       is missed: the tt samples spread from 942 to 1033 Hz on the low-pass side of the window.
+       is missed: in the clean-clone CI run the tt samples that complete lie at 954 to 1034 Hz.
      - Row f0_mismatch at every corner; the share table.
    * - 2
      - The band-pass peak and the low-pass -90 degree point differ by 2.9 % at tt.

@@ -32,35 +32,41 @@ after the freeze; the rest of the circuit runs on ibias.
 
 ## Results
 
-Every figure below was made by the whole sign-off run of both configurations (`make signoff`, that is
-`signoff run signoff/gatlog.toml` and `signoff run signoff/gatlog_core.toml`) on commit 57aedac, whose
-circuits, benches and layout are those of this commit, on 6 of the 8 cores. In both the core is
-simulated from its extracted layout (capacitance only) and every other block from its schematic.
-The run ended SIGNOFF FAIL only on the rows and the fault that signoff/pending now lists, so the same
-run ends SIGNOFF OPEN with this list. "tt", "slow" and "fast" are the corners of the specification (tt
-1.2 V 27 C; ss 1.1 V 0 C with wcs passives and ibias x0.9; ff 1.3 V 70 C with bcs passives and ibias
-x1.1). The same benches run one at a time with `signoff sim signoff/gatlog.toml BENCH --corner CORNER`.
+Every figure below was made by the whole `bash .ci/run` in a fresh clone of commit a76dc25 (both
+configurations of `make signoff`, side by side, on 8 cores; 28.6 minutes for the whole run). In
+both configurations the core is simulated from its extracted layout (capacitance only) and every
+other block from its schematic. signoff/gatlog_core.toml ended SIGNOFF PASS. signoff/gatlog.toml
+failed only its planted fault, whose patch changed the core's schematic but not its layout, so the
+extraction no longer matched and dc_table found no core devices; every failing row is on
+signoff/pending. The patch now changes both, and `signoff run signoff/gatlog.toml --only faults` on
+the next commit gave 83.0 pA of leakage at tt for the patched copy, against 4.8 pA above; that run
+was stopped before its own clean baseline of every row had finished, so the fault's verdict there was
+not reached. "tt", "slow" and "fast" are the corners of the
+specification (tt 1.2 V 27 C; ss 1.1 V 0 C with wcs passives and ibias x0.9; ff 1.3 V 70 C with bcs
+passives and ibias x1.1). The same benches run one at a time with
+`signoff sim signoff/gatlog.toml BENCH --corner CORNER`.
 
 | Figure | Bench | tt | slow | fast | Limit |
 |---|---|---|---|---|---|
-| f0 after trim, worse of band-pass peak and low-pass -90 degrees (Hz) | trim | 1028.7 | 1036.4 | 1337.9 | 950 to 1050 |
-| band-pass peak / low-pass -90 degrees (Hz) | trim | 1028.7 / 985.1 | 1036.4 / 994.2 | 1337.9 / 1268.7 | |
-| q_bp | trim | 1.014 | 1.008 | 1.039 | |
-| trim code | trim | 24 | 41 | 0 | |
-| f0 at the fixed code 24 before trim (Hz) | trim, run C | 1028.7 | 790.7 | 1781.5 | reported |
-| f0 after trim, 6 mismatch samples (Hz) | trim | 1028 to 1040, two samples stop in run C | 971 to 1037, one sample stops in run C | 1317 to 1361 | 950 to 1050 |
+| f0 after trim, worse of band-pass peak and low-pass -90 degrees (Hz) | trim | 977.9 | 974.2 | 1026.9 | 950 to 1050 |
+| band-pass peak / low-pass -90 degrees (Hz) | trim | 1020.0 / 977.9 | 1014.5 / 974.2 | 1026.9 / 981.4 | |
+| q_bp | trim | 1.025 | 1.017 | 1.122 | |
+| trim code | trim | 27 | 41 | 15 | |
+| f0 after trim, drawn core configuration (Hz) | trim (gatlog_core) | 974.2 to 1026.9 over the three corners | | | 950 to 1050 |
+| f0 after trim, 6 mismatch samples (Hz) | trim | 954 to 1034, one stops at the bias check | 953 to 1050.5, two stop | 956 to 1023, two stop | 950 to 1050 |
 | clock cycles from reset release to frozen code | trim | 14.489 | 14.489 | 14.489 | at most 16 |
-| supply current during and after the trim (uA) | trim | 8.83 | 7.63 | 10.13 | at most 20 at tt |
-| f0 at the fixed code, 0 C / 70 C (Hz) | open_loop | no operating point / 1158.3 | 790.7 / 819.3 | 1286.4 / 1781.3 | reported |
-| THD, 500 nA peak at 200 Hz, low-pass (%) | thd | 0.43 | 0.49 | 0.35 | at most 1 (stretch 0.5) |
-| dynamic range, 100 Hz to 10 kHz, .noise estimate (dB) | noise | no operating point | | | at least 55 at tt |
-| least phase margin of all loops (deg) | stability | no figure | no figure | no figure | at least 45 |
-| settling after the supply ramp from 0 V (ms) | startup | 2.55 | 2.34 | 1.98 | at most 5 |
-| recovery after 1.1 uA peak tones at 0.71 f0 and f0 (ms) | recovery | 0.69 | 0.91 | 0.40 | at most 5 (own row) |
-| f0 trimmed at one end of 0 to 70 C and kept at the other (Hz) | drift | no figure | no figure | 1556.9 | 950 to 1050 (own row) |
-| least drain voltage of the exponential devices (UT) | dc_table | 8.74 | 11.51 | 5.57 | at least 5 (own row) |
-| largest leakage into an Itun node (pA) | dc_table | 10.4 | 4.0 | 47.0 | at most 20 (own row) |
-| largest leakage into the DAC output or a target leg (% of its current) | dc_table | 0.16 | 0.03 | 1.59 | at most 1 (own row) |
+| supply current during and after the trim (uA) | trim | 8.84 | 7.62 | 10.13 | at most 20 at tt |
+| f0 at the fixed code 27, 0 C / 70 C (Hz) | open_loop | 1025.1 / 967.9 | 809.5 / 796.2 | no operating point / 1239.8 | reported |
+| THD, 500 nA peak at 200 Hz, low-pass (%) | thd | 0.43 | 0.48 | 0.35 | at most 1 (stretch 0.5) |
+| dynamic range, 100 Hz to 10 kHz, .noise estimate (dB) | noise | 46.4 | | | at least 55 at tt |
+| least phase margin of all loops (deg) | stability | 66.4 | 66.3 | 63.6 | at least 45 |
+| settling after the supply ramp from 0 V (ms) | startup | 2.06 | 2.79 | 2.51 | at most 5 |
+| recovery after 1.1 uA peak tones at 0.71 f0 and f0 (ms) | recovery | 0.71 | 0.96 | 0.60 | at most 5 (own row) |
+| f0 trimmed at one end of 0 to 70 C and kept at the other (Hz) | drift | 967.9 | 957.8 | 1044.7 | 950 to 1050 (own row) |
+| the same, 6 mismatch samples at tt (Hz) | drift | 931.1 and 968.7, four stop | | | 950 to 1050 (own row) |
+| least drain voltage of the exponential devices (UT) | dc_table | 9.24 | 12.93 | 5.19 | at least 5 (own row) |
+| largest leakage into an Itun node (pA) | dc_table | 4.8 | 2.1 | 17.7 | at most 20 (own row) |
+| largest leakage into the DAC output or a target leg (% of its current) | dc_table | 0.04 | 0.02 | 0.19 | at most 1 (own row) |
 | comparator offset sigma, 20 samples (mV) | comparator | 0.280 | | | reported |
 
 The core as drawn passes DRC with the kit's KLayout deck and matches its schematic in LVS (Magic and
@@ -68,9 +74,12 @@ netgen). Its configuration signoff/gatlog_core.toml holds the drawn core to f0 a
 corner, with the other blocks from their schematics. The picture of the layout is
 doc/gatlog_core_layout.png, made by `make doc/gatlog_core_layout.png`.
 
-f0 is met at tt and slow. The fast corner trims to the bottom of the DAC range, because the tuning
-master's copy ratio moves from 1/16 to 1/10.7 when hot. The misses, with their causes, are listed in
-signoff/pending, which `make test` prints.
+f0 after trim is met at every corner, and so are the stability, start-up, THD, supply, saturation,
+leakage, drift and recovery rows. Under mismatch the low-pass -90 degree point falls under 950 Hz in
+some samples, or the 10 % check on the expander biases stops the run, because the core's own
+mismatch is not yet sized to its budget and the low-pass figure sits 4 % under the band-pass peak
+(Design review, finding 2). The crossings of the specification's ranges are in Crossings of the
+ranges. The misses, with their causes, are listed in signoff/pending, which `make test` prints.
 
 ## Sign-off
 
@@ -93,11 +102,9 @@ On a machine with the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Icarus Veril
 
 `.ci/run` checks the tools, installs numpy if it is missing, and runs `make test`.
 
-Run times on this machine: one whole-circuit trim at the slow corner with the extracted core takes about
-6 minutes on one thread. The whole sign-off run of both configurations took 63 minutes on 6 cores, and the
-whole `bash .ci/run` in a fresh clone took 37.6 minutes on 8 cores (SIGNOFF OPEN for both configurations).
-That is over the 30 minutes that CI aims at; the drift bench (two trims and four operating points a run,
-nine runs) and the 21 trim runs take most of it.
+Run times on this machine: one whole-circuit trim with the extracted core takes about 5 to 7 minutes
+on one thread. The whole `bash .ci/run` in a fresh clone of commit a76dc25 took 28.6 minutes on 8
+cores, 28.1 of them in the sign-off step, with both configurations running side by side.
 
 ## Layout of the project
 

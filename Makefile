@@ -12,7 +12,7 @@ STEPS := build unit trim-logic lock signoff
 # no __pycache__ beside the sources
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: trim build test unit trim-logic lock signoff clean
+.PHONY: trim build test unit trim-logic lock signoff crossings clean
 
 trim: $(VVP) $(GDS)
 	@status=0; \
@@ -33,8 +33,15 @@ unit:
 trim-logic:
 	bash tests/trim_logic/run.sh
 
+# the crossings configuration is not run in CI, so CI only checks that it still reads
 lock:
 	signoff lock
+	signoff validate signoff/crossings.toml
+
+# the crossings of the specification's ranges (Crossings of the ranges), outside CI, about 15 minutes
+crossings: $(VVP) $(GDS)
+	signoff sim signoff/crossings.toml trim dc_table comparator --samples 0 \
+		--corner slow_cold_1v3,fast_hot_1v1,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot $(if $(CORES),-j $(CORES))
 
 # CORES limits a run on a shared machine, since signoff takes every core by default. The
 # configurations run side by side, each with its own log, so that the short one fills the cores

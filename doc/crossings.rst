@@ -9,7 +9,7 @@ ff process) at both ends of temperature. The ibias and iptat scale follows the p
 1.1 with ff).
 
 The corners are defined in signoff/crossings.toml, which includes signoff/gatlog.toml and adds six
-[[corner]] tables; CI does not run it. The runs were
+[[corner]] tables; CI only checks that it still reads, and `make crossings` repeats the runs. The runs were
 
     signoff sim signoff/crossings.toml trim dc_table comparator \
         --corner slow_cold_1v3,fast_hot_1v1,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot --samples 0 -j5

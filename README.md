@@ -98,6 +98,7 @@ On a machine with the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Icarus Veril
 |---|---|
 | `make` | builds the trim logic and the core's GDS, runs the whole-circuit trim at tt, then prints the code and f0 |
 | `make test` | unit tests of the measurement code, the trim-logic tests in Icarus and ngspice, the lock check and the whole `signoff run` of both configurations, then prints signoff/pending |
+| `make crossings` | the trim, dc_table and comparator benches at the six crossings of the specification's ranges (Crossings of the ranges), about 15 minutes on 5 cores; not part of CI, which only checks that signoff/crossings.toml still reads |
 | `make mismatch` | the design-time study of each device group's share of the f0 spread (Mismatch share of f0), about 100 minutes on 2 cores; not part of CI |
 
 `.ci/run` checks the tools, installs numpy if it is missing, and runs `make test`.

@@ -18,6 +18,8 @@ CENTRE_HZ = 1000.0
 KELVIN = 273.15
 IPTAT_REFERENCE_K = 300.15
 TEMPERATURE_TOLERANCE = 0.5
+# run A stops 1.4 ms after the freeze (10.6 ms), once the loops have settled, because no supply current is taken here
+STOP = 12e-3
 
 
 def handed_code(log, vdd):
@@ -25,6 +27,13 @@ def handed_code(log, vdd):
     levels = [value(log, f"v(code{bit})[length(time)-1]") for bit in range(5, -1, -1)]
     half = value(log, "v(half)[length(time)-1]")
     return trim.frozen_code(levels, half, vdd)
+
+
+def done_check(name, log, vdd):
+    """The trim must have frozen before the run ended: done high at the last time point."""
+    level = value(log, "v(done)[length(time)-1]")
+    if not level > 0.9 * vdd:
+        raise BenchError(f"run {name} ended with done at {level:.3f} V, before the trim froze")
 
 
 def run_temperature(log, scale):
@@ -64,8 +73,9 @@ def trim_at(temperature, folder, nodes, vdd, scale):
     with tempfile.TemporaryDirectory(prefix="gatlog") as link_folder:
         link = Path(link_folder) / "trim.vvp"
         link.symlink_to(vvp)
-        log_a = ngspice(trim.trim_deck(str(link), temperature, nodes), name, folder)
+        log_a = ngspice(trim.trim_deck(str(link), temperature, nodes, STOP), name, folder)
     temperature_check(name, log_a, temperature, scale)
+    done_check(name, log_a, vdd)
     code = handed_code(log_a, vdd)
     trim.bias_check(name, log_a)
 

@@ -39,15 +39,17 @@ CUTS = {
 # carries 0.05 and 2 times the bias; the same two points take the vlg regulator to the ends of its sink
 # current, which is printed. The target legs only carry current with trim_en high, and the low leg sees
 # Crep through the replica reset switch while ramp_reset is high. With the switch open the ramp integrates
-# to its rail, which gives Crep a DC level. The extracted core's operating point finds it only from there.
+# to its rail, which gives Crep a DC level. The extracted core's operating point finds it only from there,
+# and the point with Crep starts from it: from the point at the high input level it stopped with a
+# timestep too small once the core had its lead capacitor.
 CONDITIONS = {
     "low": {"level": -0.95, "trim": 0, "reset": 1, "integrate": 0,
             "loops": ("compressor", "driver1", "driver2", "regulator", "dummy")},
     "high": {"level": 1.0, "trim": 0, "reset": 1, "integrate": 0,
              "loops": ("compressor", "driver1", "driver2", "regulator", "dummy")},
-    "crep": {"level": 0.0, "trim": 1, "reset": 1, "integrate": 0, "loops": ("target_low", "target_high")},
     "free": {"level": 0.0, "trim": 1, "reset": 0, "integrate": 1, "loops": ("target_low",),
              "start": {"xdut.ramp": "{vdd}"}},
+    "crep": {"level": 0.0, "trim": 1, "reset": 1, "integrate": 0, "loops": ("target_low", "target_high")},
 }
 
 # deck nodes held by sources that differ between operating points, and the setting of each

@@ -87,7 +87,7 @@ def end_prints(nodes):
             "".join(f"print v({node})[length(time)-1]\n" for node in nodes))
 
 
-def trim_deck(logic_file, temperature=None, nodes=()):
+def trim_deck(logic_file, temperature=None, nodes=(), stop=STOP):
     include = (ROOT / "benches" / "trim_logic.inc").read_text().replace("$ROOT/build/gatlog_trim.vvp", logic_file)
     rise = 50e-9
     cells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -107,12 +107,13 @@ rrst rsts rst_n 1k
 .save v(xdut.vdum) {' '.join(PROBES)}
 {''.join(f".save v({node})" + chr(10) for node in nodes)}.control
 * a 2 us step limit, because with 10 us the comparator's trip at the fast corner stopped the run
-{start}tran 2u {STOP} 0 2u
+{start}tran 2u {stop:g} 0 2u
 set wr_singlescale
 set wr_vecnames
 wrdata trim_a.txt v(clk) v(rst_n) v(done) i(vdd)
 print v(code5)[length(time)-1] v(code4)[length(time)-1] v(code3)[length(time)-1]
 print v(code2)[length(time)-1] v(code1)[length(time)-1] v(code0)[length(time)-1] v(half)[length(time)-1]
+print v(done)[length(time)-1]
 {end_prints(nodes)}{report}.endc
 .end
 """

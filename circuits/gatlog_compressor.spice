@@ -21,9 +21,9 @@ xmd dd vdg vlg vss sg13_lv_nmos w=80u l=2.5u ng=20 ; matches xm1
 
 * two matched followers: one drives only the dummy's own gate, so that the diode loop sees one small
 * gate, and the other drives the core's vdum gates outside the loop
-xfa vdd vdumh vdg vss sg13_lv_nmos w=10u l=20u ; 200 um2 each, 1.2 % sigma on Idum between the two
+xfa vdd vdumh vdg vss sg13_lv_nmos w=2.5u l=80u ; 200 um2 each; W/L 1/32 lifts vdumh, where 10u/20u left xkd 34 mV at the fast corner
 xla vdg vbnl vss vss sg13_lv_nmos w=16u l=8u ng=4 ; four vbnl units, 0.2 uA
-xfb vdd vdumh vdum vss sg13_lv_nmos w=10u l=20u
+xfb vdd vdumh vdum vss sg13_lv_nmos w=2.5u l=80u
 xlb vdum vbnl vss vss sg13_lv_nmos w=16u l=8u ng=4
 xcf vdumh vdg cap_cmim w=36u l=36u ; 2 pF across follower A: the loop gain keeps one pole up to crossover
 

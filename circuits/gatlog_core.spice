@@ -4,8 +4,13 @@
 * state capacitors, 10 pF each as two 5 pF plates
 xc1a v1 vss cap_cmim w=57.7u l=57.7u
 xc1b v1 vss cap_cmim w=57.7u l=57.7u
-xc2a v2 vss cap_cmim w=57.7u l=57.7u
-xc2b v2 vss cap_cmim w=57.7u l=57.7u
+xc2a v2 vss cap_cmim w=50.94u l=57.7u ; narrower by half of xcff, so that node 2 keeps 10 pF
+xc2b v2 vss cap_cmim w=50.94u l=57.7u
+
+* lead into node 2: the follower and the g2 mirror delay the V1 term, which put the low-pass -90 degree
+* point 4 % under the band-pass peak; 1.2 pF from v1f cancels most of that delay at every corner,
+* because the delay and the lead both scale with f0
+xcff v1f v2 cap_cmim w=60u l=13u
 
 * down-shifting followers of the state nodes, the replica and the low target leg
 xf1 vdd vss v1 v1f vcp vbnl gatlog_core_follower
@@ -106,11 +111,10 @@ xkc4 kt vcp pc4 vdd sg13_lv_pmos w=3u l=3u
 xpb vcp vcp vdd vdd sg13_lv_pmos w=1u l=20u ; strong inversion, vcp about 0.4 V below vdd
 xnb vcp vbnl vss vss sg13_lv_nmos w=4u l=8u ; 50 nA
 
-* replica capacitor, two plates as on the state nodes but 4 % wider: the state nodes carry the cascode
-* gates and mirror drains that the ramp lacks, and with Crep equal to C the trim came out 3 % (band-pass
-* peak) to 6 % (low-pass -90 degrees) low at tt
-xcra ramp vss cap_cmim w=60.1u l=57.7u
-xcrb ramp vss cap_cmim w=60.1u l=57.7u
+* replica capacitor, two plates 1.4 % wider than those of C1, for the cascode gates and mirror drains
+* that the state nodes carry and the ramp lacks; with the extracted core the trim then centres f0 at tt
+xcra ramp vss cap_cmim w=58.5u l=57.7u
+xcrb ramp vss cap_cmim w=58.5u l=57.7u
 
 * precharge T-switches to vpre
 xpi prechb precharge vdd vdd sg13_lv_pmos w=0.5u l=0.13u

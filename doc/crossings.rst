@@ -18,7 +18,8 @@ on the circuits of the commit that adds this page, with the core extracted from 
 the other blocks from their schematics. The trim bench is the shortest bench that exercises every
 block together (the bias, DAC, target, replica, comparator and trim logic only act in it), dc_table
 holds the drain voltages and the leakage, and the comparator bench is the comparator's own. The
-fixed code of run C was 24 in these runs.
+fixed code of run C was 24 in these runs. They were not run again after the lead capacitor of node 2
+and the longer dummy followers (f0 under mismatch, attempt 2) changed the core and the compressor.
 
 ==============  =======  ====  ========  ======  ====  =======  =======  =======  =========  =========
 Crossing        Process  Vdd   Temp (C)  Pass.   Code  f0 (Hz)  BP (Hz)  LP (Hz)  Least VDS  Leak (pA)

@@ -34,8 +34,8 @@ marked pending has not been made.
        acts as -Cm. Large mirrors move the band-pass peak to 1348 Hz or oscillate.
      - Breaks f0
      - Positive terms go through cascoded pMOS mirrors of 3u/8u, which keep the mirror node
-       small. Cm is not copied into the replica balance; Crep is 4 % larger than C, which
-       balances the state nodes' extra parasitics (finding 2 below). An 8 % error at tt that
+       small. Cm is not copied into the replica balance; Crep is 1.4 % larger than C1, which
+       balances the state nodes' extra parasitics and the lead capacitor of finding 2 below. An 8 % error at tt that
        first looked like a core effect came from the target pair (R3 and Design failures, section
        Trim fast at tt).
      - Trim bench in the whole sign-off run: at tt a band-pass peak of 1010.8 Hz, a low-pass
@@ -90,7 +90,7 @@ marked pending has not been made.
        because the LSB is 0.97 to 2.5 % of Itun across the range.
      - Costs margin
      - A half-unit DAC cell (two unit devices in series) is switched on after the freeze, which
-       centres the error at every code. Crep is 4 % larger than C for the reason of R2, not
+       centres the error at every code. Crep is 1.4 % larger than C1 for the reason of R2, not
        to centre the quantisation.
      - Trim bench at tt (code 24, half high), slow (code 35) and fast (code 13).
    * - R8
@@ -99,7 +99,7 @@ marked pending has not been made.
      - Breaks f0 at a crossing
      - The DAC unit is set by the finger count of the DAC reference diode so that tt trims near
        code 23. Benches that run at a fixed code take it from one include file
-       (benches/fixed_code.inc), which holds 24, the code that the trim bench finds at tt.
+       (benches/fixed_code.inc), which holds 25, the code that the trim bench finds at tt.
      - Crossing runs, pending.
    * - R9
      - From a cold start V2 can settle near 17 mV, because the positive mirror cannot overpower
@@ -208,21 +208,26 @@ sign-off figures of the last whole run are in the README.
      - The share of each device group was measured on 50 samples each (Mismatch share of f0):
        at tt the core pairs give 0.85 % sigma, the positive-term mirrors 1.15 % and the tuning
        copies 1.47 %, against about 0.25 % a group; followers, constant term and source drivers
-       stay under 0.1 %. Resizing the pairs and mirrors has not been done, and row f0_mismatch
-       is missed: in the clean-clone CI run the tt samples that complete lie at 954 to 1034 Hz.
+       stay under 0.1 %. The trim bench with mismatch on only the replica path (replica, target,
+       comparator, level followers, Crep) gave 1.56 % sigma after trim, and with mismatch on the
+       rest 1.12 %, so the replica path is as large as the core. Three attempts are recorded (f0
+       under mismatch, attempts 1 to 3). Attempt 2, kept, removed the split of finding 2, after
+       which 17 of 18 samples lie at 969.4 to 1034.2 Hz on the extracted core, and slow sample 3
+       stops at the 10 % bias check. Row f0_mismatch stays open.
      - Row f0_mismatch at every corner; the share table.
    * - 2
      - The band-pass peak and the low-pass -90 degree point differ by 2.9 % at tt.
      - Costs margin
-     - Not fixed. With the core extracted the split is 4.2 % at tt (1010.9 and 969.3 Hz) and 4 to
-       5 % at every corner and crossing. At 1 kHz the low-pass output lags the band-pass output by
-       2.35 degrees beyond 90: 1.5 degrees in the node-2 integrator (v2 against v1) and 0.8 degrees
-       between the two expanders, which vlg and vdum move by about 1 % of the signal. Holding vlg
-       and vdum still with 1 uF in a development run closed the split by 0.6 %, removing the wiring
-       capacitance of the mirror nodes by 0.4 %, and a capacitor from v1 into the node-2 mirror
-       widened it, so the node-2 lag is not the mirror pole alone. The cause is not found. Crep is
-       4 % larger than C, which keeps the midpoint of the two figures near 1000 Hz.
-     - Trim bench, f0_bp_hz and f0_lp_hz.
+     - Fixed. The band-pass figure is the peak of the magnitude, which a delay inside the loop
+       hardly moves, while the low-pass figure is a phase, which a delay on the V1 term of node 2
+       moves by about half of it in relative frequency. That term reaches node 2 through the
+       state follower and the g2 mirror, and at 1 kHz it arrived 1.5 degrees late in a schematic
+       .ac run. Enlarging the mirrors four times widened the split from 3.2 % to 5.6 % (f0 under
+       mismatch, attempt 1). A 1.2 pF capacitor from v1f into v2 (xcff) now leads that term, and
+       the C2 plates are narrower by its area, so node 2 keeps 10 pF. Both the delay and the lead
+       scale with f0, so one value holds at every corner. With the extracted core the split is
+       0.1 % at tt (997.8 and 998.6 Hz), 0.3 % at slow and 0.4 % at fast after trim.
+     - Trim bench, f0_bp_hz and f0_lp_hz, at every corner.
    * - 3
      - At ff, 70 C and 1.1 V the trim gave 1417 Hz and THD was 1.44 %; at tt, 0 C with bcs
        passives and ibias x1.1 the code fell to 10.
@@ -239,9 +244,12 @@ sign-off figures of the last whole run are in the README.
      - Breaks f0_mismatch
      - The share table gives the spread of both expander biases for each group: the mirrors move
        the low-pass bias by up to 11.5 % on their own and all groups together by up to 15.7 %. At
-       the fast corner the positive terms are also 1 to 2 % strong from the kit's drain dependence,
-       which leaves the low-pass bias 8.6 % high without mismatch (Design failures, Positive terms
-       at the fast corner), so two of six fast samples stop at the 10 % check. No resize yet.
+       the fast corner the low-pass bias is 7.6 % high without mismatch: the vbp diode carries
+       2.3 % over its share there, and the low-pass state sits about 3 % high, the size that the
+       16 to 25 pA of leakage into the state and mirror nodes gives against 3 nA terms. Lifting
+       the dummy's cascode out of triode took the band-pass bias at fast from 3.6 % to 1 % high
+       (Design failures, Dummy cascode in triode at the fast corner). Doubling the mirrors
+       (attempt 3) left five of six fast samples over 10 %, and was withdrawn.
      - Rows f0_mismatch and f0_drift_mismatch, which run the 10 % check on every sample.
    * - 5
      - The trim bench stopped with a timestep too small at node ibias in five of six slow samples,

@@ -58,9 +58,11 @@ dr_db           46.45 dB
 
 The run is ``signoff sim signoff/gatlog.toml noise --corner tt --samples 0`` on the extracted core
 with the other blocks' schematics, with expander biases of 1.031 uA and 1.008 uA. The schematic of
-commit b6ae319 gave 46.88 dB.
+commit b6ae319 gave 46.88 dB. With the lead capacitor of node 2 and the longer dummy followers (f0
+under mismatch, attempt 2) the same run at fixed code 25 gave 3.21 nA and 46.87 dB, with expander
+biases of 1.018 uA and 1.008 uA.
 
-The figure misses the 55 dB limit by 8.6 dB and the bound of the count by 3.9 dB. Two of three
+The figure misses the 55 dB limit by 8.1 dB and the bound of the count by 3.4 dB. Two of three
 attempts are recorded (Dynamic range, attempts 1 and 2). Attempt 2 filtered vr, the gate of the vlg
 follower, and reached 47.74 dB, but was withdrawn because the slow-corner trim bench stopped in the
 reset. The limit stays at 55 dB, and the third attempt goes to the core.

@@ -9,12 +9,13 @@ OUT = "build/gds/gatlog_core.gds"
 DEVICES = """
 xc1a c 57.7 57.7 1 v1 vss
 xc1b c 57.7 57.7 1 v1 vss
-xc2a c 57.7 57.7 1 v2 vss
-xc2b c 57.7 57.7 1 v2 vss
-xcra c 60.1 57.7 1 ramp vss
-xcrb c 60.1 57.7 1 ramp vss
+xc2a c 50.94 57.7 1 v2 vss
+xc2b c 50.94 57.7 1 v2 vss
+xcra c 58.5 57.7 1 ramp vss
+xcrb c 58.5 57.7 1 ramp vss
 xcd1 c 7 7 1 d1 vss
 xcd2 c 7 7 1 d2 vss
+xcff c 60 13 1 v1f v2
 
 xf1 follower vdd vss v1 v1f vcp vbnl
 xf2 follower vdd vss v2 v2f vcp vbnl
@@ -492,7 +493,8 @@ for row_index, names in enumerate(PLATES):
 # small caps in the corner under the array
 in_array = " ".join(PLATES).split()
 small_caps = [name for name, device in devices.items() if device["kind"] == "c" and name not in in_array]
-for index, name in enumerate(small_caps):
+grounded = [name for name in small_caps if devices[name]["nets"][1] == "vss"]
+for index, name in enumerate(grounded):
     device = devices[name]
     net = device["nets"][0]
     line_y = base_y + 10.0 + 12.0 * index
@@ -501,6 +503,19 @@ for index, name in enumerate(small_caps):
     place(pcell("cmim", w=um(device["w"]), l=um(device["l"])), cap_x, line_y - device["l"] / 2)
     box(TOPMETAL1, cap_x - 4.0, line_y - 1.0, cap_x + 0.5, line_y + 1.0)
     line(net, line_y, cap_x - 3.5)
+
+# a floating cap gets a Metal5 island of its own, right of the grounded ones; the island taps out
+# below the MIM and the top plate to the left, each on a TopMetal2 line clear of the grounded caps
+for name in (name for name in small_caps if name not in grounded):
+    device = devices[name]
+    top_net, bottom_net = device["nets"]
+    cap_x, cap_y = array_x + 20.0, base_y + 6.5
+    box(METAL5, cap_x - 0.6, base_y + 1.0, cap_x + device["w"] + 0.6, cap_y + device["l"] + 0.6)
+    place(pcell("cmim", w=um(device["w"]), l=um(device["l"])), cap_x, cap_y)
+    via("Metal5", "TopMetal1", cap_x + 2.0, base_y + 4.0)
+    line(bottom_net, base_y + 4.0, cap_x + 2.0)
+    box(TOPMETAL1, cap_x - 4.0, cap_y + device["l"] - 3.0, cap_x + 0.5, cap_y + device["l"] - 1.0)
+    line(top_net, cap_y + device["l"] - 2.0, cap_x - 3.5)
 
 vss_y = sheet.bottom + 2.0
 box(METAL4, trunk_x["vss"] - 0.1, vss_y - 0.1, array_x - 3.0, vss_y + 0.1)

@@ -95,5 +95,29 @@ class TemperatureTest(unittest.TestCase):
         self.assertTrue(math.isfinite(drift.run_temperature("iptat_ua = 1.0\n", 1.0)))
 
 
+class DoneTest(unittest.TestCase):
+    def test_high_passes(self):
+        drift.done_check("a", "v(done)[length(time)-1] = 1.0999\n", 1.1)
+
+    def test_low_or_undecided_fails(self):
+        for level in (LOW, 0.55, 0.95):
+            with self.assertRaises(drift.BenchError):
+                drift.done_check("a", f"v(done)[length(time)-1] = {level}\n", 1.1)
+
+    def test_missing_or_garbled_fails(self):
+        with self.assertRaises(drift.BenchError):
+            drift.done_check("a", trim_log([LOW] * 6), 1.1)
+        with self.assertRaises(drift.BenchError):
+            drift.done_check("a", "v(done)[length(time)-1] = nan\n", 1.1)
+        with self.assertRaises(ValueError):
+            drift.done_check("a", "v(done)[length(time)-1] = x\n", 1.1)
+
+    def test_run_ends_after_the_freeze(self):
+        # reset releases at 1 ms and the trim freezes 14.5 periods of 1/1.511 kHz later
+        freeze = drift.trim.RELEASE + 14.489 * drift.trim.PERIOD
+        self.assertGreater(drift.STOP - freeze, 2 * drift.trim.PERIOD)
+        self.assertLess(drift.STOP, drift.trim.STOP)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -1,5 +1,8 @@
 import importlib.util
+import os
+import tempfile
 import unittest
+from unittest import mock
 from pathlib import Path
 
 path = Path(__file__).resolve().parent.parent / "benches" / "trim.py"
@@ -127,6 +130,26 @@ class SameSolutionTest(unittest.TestCase):
                 trim.same_solution("C", self.log(bad, 1.0e-6), self.log(1.0e-6, 1.0e-6))
         with self.assertRaises(trim.BenchError):
             trim.same_solution("C", self.log(1.0e-6, 1.0e-6), self.log("nan", 1.0e-6))
+
+
+class TrimDeckTest(unittest.TestCase):
+    def deck(self, *arguments):
+        with tempfile.TemporaryDirectory() as folder:
+            netlist = Path(folder) / "cells.spice"
+            netlist.write_text(".subckt gatlog_core a b\n.ends\n")
+            environment = {"SIGNOFF_NETLIST": str(netlist), "SIGNOFF_HEADER": str(Path(folder) / "header.spice"),
+                           "PDK_ROOT": folder}
+            with mock.patch.dict(os.environ, environment):
+                return trim.trim_deck("/tmp/logic.vvp", *arguments).splitlines()
+
+    def test_default_stop(self):
+        self.assertIn("tran 2u 0.013 0 2u", self.deck())
+
+    def test_given_stop_and_temperature(self):
+        lines = self.deck(70, (), 12e-3)
+        self.assertIn("tran 2u 0.012 0 2u", lines)
+        self.assertLess(lines.index("option temp=70"), lines.index("tran 2u 0.012 0 2u"))
+        self.assertIn("print v(done)[length(time)-1]", lines)
 
 
 if __name__ == "__main__":

@@ -53,4 +53,5 @@ fast corner the low-pass biases of the samples sit up to 9.4 % high, because the
 Outcome
 -------
 
-Kept. Row f0_mismatch still fails by slow sample 3.
+Kept. Row f0_mismatch still fails by slow sample 3. The whole ``bash .ci/run`` in a fresh clone of
+commit ea68876, which holds this attempt, gave the same figures for every sample.

@@ -32,40 +32,35 @@ after the freeze; the rest of the circuit runs on ibias.
 
 ## Results
 
-Every figure below was made by the whole `bash .ci/run` in a fresh clone of commit a76dc25 (both
-configurations of `make signoff`, side by side, on 8 cores; 28.6 minutes for the whole run). In
-both configurations the core is simulated from its extracted layout (capacitance only) and every
-other block from its schematic. signoff/gatlog_core.toml ended SIGNOFF PASS. signoff/gatlog.toml
-failed only its planted fault, whose patch changed the core's schematic but not its layout, so the
-extraction no longer matched and dc_table found no core devices; every failing row is on
-signoff/pending. The patch now changes both, and `signoff run signoff/gatlog.toml --only faults` on
-the next commit gave 83.0 pA of leakage at tt for the patched copy, against 4.8 pA above; that run
-was stopped before its own clean baseline of every row had finished, so the fault's verdict there was
-not reached. "tt", "slow" and "fast" are the corners of the
-specification (tt 1.2 V 27 C; ss 1.1 V 0 C with wcs passives and ibias x0.9; ff 1.3 V 70 C with bcs
-passives and ibias x1.1). The same benches run one at a time with
+Every figure below was made by the whole `bash .ci/run` in a fresh clone of commit ea68876 (both
+configurations of `make signoff`, side by side, on 8 cores). In both configurations the core is
+simulated from its extracted layout (capacitance only) and every other block from its schematic.
+signoff/gatlog_core.toml ended SIGNOFF PASS, and signoff/gatlog.toml ended SIGNOFF OPEN with every
+failing row on signoff/pending; each caught its planted fault. "tt", "slow" and "fast" are the corners of the specification (tt
+1.2 V 27 C; ss 1.1 V 0 C with wcs passives and ibias x0.9; ff 1.3 V 70 C with bcs passives and
+ibias x1.1). The same benches run one at a time with
 `signoff sim signoff/gatlog.toml BENCH --corner CORNER`.
 
 | Figure | Bench | tt | slow | fast | Limit |
 |---|---|---|---|---|---|
-| f0 after trim, worse of band-pass peak and low-pass -90 degrees (Hz) | trim | 977.9 | 974.2 | 1026.9 | 950 to 1050 |
-| band-pass peak / low-pass -90 degrees (Hz) | trim | 1020.0 / 977.9 | 1014.5 / 974.2 | 1026.9 / 981.4 | |
-| q_bp | trim | 1.025 | 1.017 | 1.122 | |
-| trim code | trim | 27 | 41 | 15 | |
-| f0 after trim, drawn core configuration (Hz) | trim (gatlog_core) | 974.2 to 1026.9 over the three corners | | | 950 to 1050 |
-| f0 after trim, 6 mismatch samples (Hz) | trim | 954 to 1034, one stops at the bias check | 953 to 1050.5, two stop | 956 to 1023, two stop | 950 to 1050 |
+| f0 after trim, worse of band-pass peak and low-pass -90 degrees (Hz) | trim | 997.7 | 1001.9 | 993.8 | 950 to 1050 |
+| band-pass peak / low-pass -90 degrees (Hz) | trim | 997.7 / 998.6 | 998.7 / 1001.9 | 998.1 / 993.8 | |
+| q_bp | trim | 0.928 | 0.921 | 1.003 | |
+| trim code | trim | 25 | 39 | 13 | |
+| f0 after trim, drawn core configuration (Hz) | trim (gatlog_core) | 997.7 | 1001.9 | 993.8 | 950 to 1050 |
+| f0 after trim, 6 mismatch samples (Hz) | trim | 969.4 to 1033.9 | 976.9 to 1034.2, sample 3 stops at the bias check | 976.4 to 1034.1 | 950 to 1050 |
 | clock cycles from reset release to frozen code | trim | 14.489 | 14.489 | 14.489 | at most 16 |
-| supply current during and after the trim (uA) | trim | 8.84 | 7.62 | 10.13 | at most 20 at tt |
-| f0 at the fixed code 27, 0 C / 70 C (Hz) | open_loop | 1025.1 / 967.9 | 809.5 / 796.2 | no operating point / 1239.8 | reported |
-| THD, 500 nA peak at 200 Hz, low-pass (%) | thd | 0.43 | 0.48 | 0.35 | at most 1 (stretch 0.5) |
-| dynamic range, 100 Hz to 10 kHz, .noise estimate (dB) | noise | 46.4 | | | at least 55 at tt |
-| least phase margin of all loops (deg) | stability | 66.4 | 66.3 | 63.6 | at least 45 |
-| settling after the supply ramp from 0 V (ms) | startup | 2.06 | 2.79 | 2.51 | at most 5 |
-| recovery after 1.1 uA peak tones at 0.71 f0 and f0 (ms) | recovery | 0.71 | 0.96 | 0.60 | at most 5 (own row) |
-| f0 trimmed at one end of 0 to 70 C and kept at the other (Hz) | drift | 967.9 | 957.8 | 1044.7 | 950 to 1050 (own row) |
-| the same, 6 mismatch samples at tt (Hz) | drift | 931.1 and 968.7, four stop | | | 950 to 1050 (own row) |
-| least drain voltage of the exponential devices (UT) | dc_table | 9.24 | 12.93 | 5.19 | at least 5 (own row) |
-| largest leakage into an Itun node (pA) | dc_table | 4.8 | 2.1 | 17.7 | at most 20 (own row) |
+| supply current during and after the trim (uA) | trim | 8.83 | 7.61 | 10.11 | at most 20 at tt |
+| f0 at the fixed code 25, 0 C / 70 C (Hz) | open_loop | 1006.1 / 988.8 | 822.3 / 813.0 | no operating point / 1214.1 | reported |
+| THD, 500 nA peak at 200 Hz, low-pass (%) | thd | 0.53 | 0.66 | 0.41 | at most 1 (stretch 0.5) |
+| dynamic range, 100 Hz to 10 kHz, .noise estimate (dB) | noise | 46.9 | | | at least 55 at tt |
+| least phase margin of all loops (deg) | stability | 67.1 | 67.9 | 63.6 | at least 45 |
+| settling after the supply ramp from 0 V (ms) | startup | 2.05 | 2.66 | 2.45 | at most 5 |
+| recovery after 1.1 uA peak tones at 0.71 f0 and f0 (ms) | recovery | 0.69 | 0.83 | 0.58 | at most 5 (own row) |
+| f0 trimmed at one end of 0 to 70 C and kept at the other (Hz) | drift | 988.9 | 984.6 | 1015.9 | 950 to 1050 (own row) |
+| the same, 6 mismatch samples at tt (Hz) | drift | 958.7 to 1027.0, sample 5 stops with a timestep too small | | | 950 to 1050 (own row) |
+| least drain voltage of the exponential devices (UT) | dc_table | 9.25 | 12.93 | 5.15 | at least 5 (own row) |
+| largest leakage into an Itun node (pA) | dc_table | 4.8 | 2.1 | 17.8 | at most 20 (own row) |
 | largest leakage into the DAC output or a target leg (% of its current) | dc_table | 0.04 | 0.02 | 0.19 | at most 1 (own row) |
 | comparator offset sigma, 20 samples (mV) | comparator | 0.280 | | | reported |
 
@@ -75,11 +70,14 @@ corner, with the other blocks from their schematics. The picture of the layout i
 doc/gatlog_core_layout.png, made by `make doc/gatlog_core_layout.png`.
 
 f0 after trim is met at every corner, and so are the stability, start-up, THD, supply, saturation,
-leakage, drift and recovery rows. Under mismatch the low-pass -90 degree point falls under 950 Hz in
-some samples, or the 10 % check on the expander biases stops the run, because the core's own
-mismatch is not yet sized to its budget and the low-pass figure sits 4 % under the band-pass peak
-(Design review, finding 2). The crossings of the specification's ranges are in Crossings of the
-ranges. The misses, with their causes, are listed in signoff/pending, which `make test` prints.
+leakage, drift and recovery rows. A 1.2 pF lead capacitor from v1f into node 2 brought the
+band-pass peak and the low-pass -90 degree point within 0.4 % of each other at every corner, where
+they were 4 % apart (Design review, finding 2). Under mismatch 17 of 18 samples lie inside the
+window, and slow sample 3 stops at the 10 % check on the expander biases, whose low-pass figure is
+7.6 % high at the fast corner even without mismatch (f0 under mismatch, attempts 1 to 3). The THD
+stretch of 0.5 % is missed at tt and slow since the lead capacitor went in. The crossings of the
+specification's ranges are in Crossings of the ranges, run on the circuits before that change. The
+misses, with their causes, are listed in signoff/pending, which `make test` prints.
 
 ## Sign-off
 
@@ -104,8 +102,10 @@ On a machine with the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Icarus Veril
 `.ci/run` checks the tools, installs numpy if it is missing, and runs `make test`.
 
 Run times on this machine: one whole-circuit trim with the extracted core takes about 5 to 7 minutes
-on one thread. The whole `bash .ci/run` in a fresh clone of commit a76dc25 took 28.6 minutes on 8
-cores, 28.1 of them in the sign-off step, with both configurations running side by side.
+on one thread. The whole `bash .ci/run` in a fresh clone of commit ea68876 took 36.0 minutes on 8
+cores, 35.3 of them in the sign-off step, with both configurations running side by side. That is
+over the 30 minutes asked of CI: signoff/gatlog.toml runs 21 whole-circuit trims and 9 drift runs of
+two trims each, and 22 of their 24 mismatch samples now run to the end.
 
 ## Layout of the project
 
@@ -114,7 +114,7 @@ cores, 28.1 of them in the sign-off step, with both configurations running side 
 | circuits/ | one subcircuit a block, and the top level gatlog.spice |
 | layout/ | the KLayout script of the drawn core and the script of its picture |
 | rtl/ | the trim logic and its d_cosim wrapper |
-| benches/ | ngspice decks and command benches; fixed_code.inc holds the tt trim code |
+| benches/ | ngspice decks and command benches; fixed_code.inc holds the tt trim code, 25 |
 | scripts/ | the measurement code that benches use (measure.py, optable.py, recovery.py), ngrun.py, which runs ngspice for the command benches, and the design-time mismatch study |
 | signoff/ | the sign-off configurations, the locked limits, the pending list and the configuration of the crossing runs |
 | tests/ | unit tests of measure.py and the trim-logic tests |

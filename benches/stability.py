@@ -41,7 +41,7 @@ CUTS = {
 # Crep through the replica reset switch while ramp_reset is high. With the switch open the ramp integrates
 # to its rail, which gives Crep a DC level. The extracted core's operating point finds it only from there,
 # and the point with Crep starts from it: from the point at the high input level it stopped with a
-# timestep too small once the core had its lead capacitor.
+# timestep too small at tt once the core had its lead capacitor and the dummy its longer followers.
 CONDITIONS = {
     "low": {"level": -0.95, "trim": 0, "reset": 1, "integrate": 0,
             "loops": ("compressor", "driver1", "driver2", "regulator", "dummy")},

@@ -294,21 +294,22 @@ Planted precharge fault not caught at the fast corner
   The fault that parks the middle of node 1's precharge T-switch on ground was aimed at the leakage
   row. At the fast corner its leakage moves the low-pass expander to 0.09 uA, so dc_table stops at
   its own expander check and gives no figure, and signoff counts a run that gives no figure as no
-  catch. The fault is now aimed at thd, which runs without that check and rose from 0.35 % to
-  33.9 % at the fast corner in a patched copy, while tt and slow stayed under 0.5 %.
+  catch. The fault is now aimed at thd, which runs without that check. In the clean-clone CI run of
+  commit ea68876 the patched copy gave 33.6 % at the fast corner against 0.41 % clean, and 0.54 %
+  and 0.66 % at tt and slow, where the clean circuit gives 0.53 % and 0.66 %.
 
 Low-pass point under the band-pass peak
   With the extracted core the low-pass -90 degree point sat 4 % under the band-pass peak at every
   corner. The low-pass figure is a phase, and the V1 term of node 2 arrives late through the state
   follower and the g2 mirror, while the band-pass peak is a magnitude that the delay hardly moves.
   A 1.2 pF capacitor from v1f into v2 now leads that term, and the C2 plates lost its area. The
-  split is 0.1 to 0.4 % after trim at the three corners.
+  split is 0.1 to 0.4 % after trim at the three corners on the extracted core (CI run of ea68876).
 
 Dummy cascode in triode at the fast corner
   The dummy's follower had a VGS of 0.14 V at the fast corner, so vdumh sat 34 mV above the dummy's
   drain, the cascode xkd was in triode, and the dummy's drain was 20 mV below the expanders'. The
   band-pass bias then read 3.6 % high there. The followers are now 2.5u/80u, which puts vdumh at
-  0.62 V, and the band-pass bias at fast is 1 % high.
+  0.62 V, and the band-pass bias at fast is 1 % high (dc_table on the schematic, both figures).
 
 Larger mirrors widened the split
   Four times the gate area on the core's pMOS mirrors cut the spread of the low-pass bias by a

@@ -27,7 +27,8 @@ run at tt and 70 C the split fell from 3.5 % to 0.4 % with 0.86 pF, and the extr
 At the fast corner the dummy's follower xfa had a VGS of only 0.14 V, so vdumh sat 34 mV above the
 dummy's drain and the cascode xkd was in triode. The dummy then ran with a drain 20 mV below the
 expanders' and carried 2 % less at the same gate voltage. The longer follower lifts vdumh to 0.62 V
-at fast and 0.75 V at slow, where the pMOS units above it keep 0.35 V.
+at fast and 0.75 V at slow, where the pMOS units above it keep 0.35 V. These voltages are from the
+dc_table operating points of the schematic, read by a probe deck outside CI.
 
 Figures
 -------

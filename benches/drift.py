@@ -18,8 +18,6 @@ CENTRE_HZ = 1000.0
 KELVIN = 273.15
 IPTAT_REFERENCE_K = 300.15
 TEMPERATURE_TOLERANCE = 0.5
-# run A stops 1.4 ms after the freeze (10.6 ms), once the loops have settled, because no supply current is taken here
-STOP = 12e-3
 
 
 def handed_code(log, vdd):
@@ -73,7 +71,7 @@ def trim_at(temperature, folder, nodes, vdd, scale):
     with tempfile.TemporaryDirectory(prefix="gatlog") as link_folder:
         link = Path(link_folder) / "trim.vvp"
         link.symlink_to(vvp)
-        log_a = ngspice(trim.trim_deck(str(link), temperature, nodes, STOP), name, folder)
+        log_a = ngspice(trim.trim_deck(str(link), temperature, nodes), name, folder)
     temperature_check(name, log_a, temperature, scale)
     done_check(name, log_a, vdd)
     code = handed_code(log_a, vdd)

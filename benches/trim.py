@@ -15,7 +15,10 @@ from ngrun import BenchError, ngspice, value  # noqa: E402
 
 PERIOD = 1 / 1.511e3
 RELEASE = 1e-3
-STOP = 13e-3
+# reset releases at 1 ms and the trim freezes 14.5 periods later, at 10.59 ms; the run ends 1.4 ms after,
+# once the loops have settled enough for the filter runs to start from its end state (at 1 ms the
+# 0 C filter run fell back to a latch)
+STOP = 12e-3
 SAME_SAMPLE_MV = 1.0
 BIAS_TOLERANCE = 0.10
 SETTLE = 5e-3
@@ -87,7 +90,7 @@ def end_prints(nodes):
             "".join(f"print v({node})[length(time)-1]\n" for node in nodes))
 
 
-def trim_deck(logic_file, temperature=None, nodes=(), stop=STOP):
+def trim_deck(logic_file, temperature=None, nodes=()):
     include = (ROOT / "benches" / "trim_logic.inc").read_text().replace("$ROOT/build/gatlog_trim.vvp", logic_file)
     rise = 50e-9
     cells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -106,8 +109,8 @@ rrst rsts rst_n 1k
 .save v(clk) v(rst_n) v(done) i(vdd) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(half)
 .save v(xdut.vdum) {' '.join(PROBES)}
 {''.join(f".save v({node})" + chr(10) for node in nodes)}.control
-* a 2 us step limit, because with 10 us the comparator's trip at the fast corner stopped the run
-{start}tran 2u {stop:g} 0 2u
+* a 3 us step limit, because with 10 us the comparator's trip at the fast corner stopped the run
+{start}tran 3u {STOP:g} 0 3u
 set wr_singlescale
 set wr_vecnames
 wrdata trim_a.txt v(clk) v(rst_n) v(done) i(vdd)

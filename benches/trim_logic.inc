@@ -1,12 +1,11 @@
 * logic vectors, top bit first: in = clk rst_n cmp, out = code5..code0 half integrate ramp_reset trim_en precharge done
 
-* input buffers
-xtrim_in_clk trim_clk_buf clk vdd 0 sg13g2_buf_1
-xtrim_in_rst trim_rst_n_buf rst_n vdd 0 sg13g2_buf_1
+* input buffer: cmp is the one input that comes from the analog macro; clk and rst_n come from the
+* SoC's logic and reach the bridge straight from the bench's sources, whose resistors give real edges
 xtrim_in_cmp trim_cmp_buf cmp vdd 0 sg13g2_buf_1
 
 * one threshold, so a slow edge gives no unknown state (a clock through x counts twice)
-atrim_adc [trim_clk_buf trim_rst_n_buf trim_cmp_buf] [trim_clk_d trim_rst_n_d trim_cmp_d] trim_adc
+atrim_adc [clk rst_n trim_cmp_buf] [trim_clk_d trim_rst_n_d trim_cmp_d] trim_adc
 .model trim_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n
 
 * logic

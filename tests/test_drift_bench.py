@@ -112,12 +112,6 @@ class DoneTest(unittest.TestCase):
         with self.assertRaises(ValueError):
             drift.done_check("a", "v(done)[length(time)-1] = x\n", 1.1)
 
-    def test_run_ends_after_the_freeze(self):
-        # reset releases at 1 ms and the trim freezes 14.5 periods of 1/1.511 kHz later
-        freeze = drift.trim.RELEASE + 14.489 * drift.trim.PERIOD
-        self.assertGreater(drift.STOP - freeze, 2 * drift.trim.PERIOD)
-        self.assertLess(drift.STOP, drift.trim.STOP)
-
 
 if __name__ == "__main__":
     unittest.main()

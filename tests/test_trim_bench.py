@@ -142,14 +142,19 @@ class TrimDeckTest(unittest.TestCase):
             with mock.patch.dict(os.environ, environment):
                 return trim.trim_deck("/tmp/logic.vvp", *arguments).splitlines()
 
-    def test_default_stop(self):
-        self.assertIn("tran 2u 0.013 0 2u", self.deck())
+    def test_stop(self):
+        self.assertIn("tran 3u 0.012 0 3u", self.deck())
 
-    def test_given_stop_and_temperature(self):
-        lines = self.deck(70, (), 12e-3)
-        self.assertIn("tran 2u 0.012 0 2u", lines)
-        self.assertLess(lines.index("option temp=70"), lines.index("tran 2u 0.012 0 2u"))
+    def test_given_temperature(self):
+        lines = self.deck(70, ())
+        self.assertLess(lines.index("option temp=70"), lines.index("tran 3u 0.012 0 3u"))
         self.assertIn("print v(done)[length(time)-1]", lines)
+
+    def test_run_ends_after_the_freeze(self):
+        # reset releases at 1 ms and the trim freezes 14.5 periods of 1/1.511 kHz later
+        freeze = trim.RELEASE + 14.489 * trim.PERIOD
+        self.assertGreater(trim.STOP - freeze, 2 * trim.PERIOD)
+        self.assertLess(trim.STOP - freeze, 2.5 * trim.PERIOD)
 
 
 if __name__ == "__main__":

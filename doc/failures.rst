@@ -223,8 +223,9 @@ Operating point
 
 Comparator trip in run A
   With a 10 us step limit, run A at the fast corner stopped with a timestep too small as the
-  comparator tripped during the first integration. A 2 us limit gets through, at about a quarter
-  more run time.
+  comparator tripped during the first integration. A 2 us limit got through, at about a quarter
+  more run time. With the input buffers of clk and rst_n gone (CI run time, below), run A runs
+  with a 3 us limit; with the buffers in, 4 and 5 us had stopped the slow trim.
 
 Target pair size
   The target pair was cut from 64 and 8 core devices to 8 and 1 at the same currents. The
@@ -256,6 +257,21 @@ Latched operating point at the fixed code
   again. Run C now settles first with a transient at the fixed code from run A's end, takes the
   operating point with nodesets on that state, and checks both expander biases after the analysis
   against the transient's end, within 1 %.
+
+CI run time
+  The whole CI run took 36.0 minutes on commit ea68876 and 33.3 on 9d8e94e, against the 30 asked.
+  Run A of the trim, which CI runs 42 times (21 trims, two in each of the 9 drift runs, and 3 in
+  the drawn-core configuration), took most of it. Its time points at tt were counted from the deck
+  of the CI run of commit 9d8e94e: 11,560, and even after the freeze, when no output of the logic
+  changes, each clock edge cost about 55 of them, because ngspice resolves the kit buffer in front
+  of the bridge, which switches in a few picoseconds. The architecture puts kit buffers on the
+  outputs of the logic and on cmp, which cross from the analog macro; clk and rst_n come from the
+  SoC's logic, and now reach the bridge straight from the bench's sources through their 1 kOhm
+  resistors. With that, a 3 us step limit (2 us before) and the run ending 1.4 ms after the freeze
+  (13 ms before in the trim bench, 12 ms in the drift bench), run A at tt took 7,658 time points
+  and 211 s, against 327 s for the old deck run beside it, with the same code and the expander
+  biases within 0.04 %. At 1.0 ms after the freeze the 0 C filter run of the drift bench fell back
+  to a latch at tt, so the run keeps 1.4 ms.
 
 Operating point at 0 C
   Newton reached the settled state but some node kept moving by a few uV between iterations, so

@@ -141,8 +141,10 @@ Transient steps at the slow corner
   A 1 us or 10 us precharge release edge stopped the transient at the slow corner with a timestep
   too small at node ibias, while 10 ns and 100 us edges ran. The benches now release precharge with
   a 20 ns edge through 1 kOhm, as a logic cell would, and the configuration sets rshunt to 1 TOhm
-  (1 pA at 1 V, against nA currents). In the last whole run five of the six slow mismatch samples
-  of the trim still stopped with a timestep too small during run A; this failure is open.
+  (1 pA at 1 V, against nA currents). Five of the six slow mismatch samples of the trim then still
+  stopped with a timestep too small during run A; with ibias and iptat driven as Norton sources
+  and the cascode bias stack as one device (Cascode bias stack at the slow corner), no slow sample
+  of the CI runs since has stopped with a timestep too small.
 
 Gate current of the followers
   The 3u x 80u state and replica followers (eight 3u/10u segments at 50 nA, moderate inversion)

@@ -1,4 +1,7 @@
-"""Drift bench: trim at one end of the temperature range, keep the code and filter at the other end."""
+"""Drift bench: trim at the run's temperature, one end of the range, keep the code and filter at the other end.
+
+Row f0_drift runs it at 0 C and at 70 C (at = {temp = [0, 70]}), so each run is one direction and the row
+holds the worse of the two."""
 
 import math
 import os
@@ -11,10 +14,10 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "scripts"))
 import measure  # noqa: E402
 import trim  # noqa: E402
-from ngrun import BenchError, ngspice, value  # noqa: E402
+from ngrun import BenchError, value  # noqa: E402
 
-ENDS = ((0, 70), (70, 0))
-CENTRE_HZ = 1000.0
+# each end of the temperature range and the end at which its code is kept
+ENDS = {0.0: 70.0, 70.0: 0.0}
 KELVIN = 273.15
 IPTAT_REFERENCE_K = 300.15
 TEMPERATURE_TOLERANCE = 0.5
@@ -49,47 +52,48 @@ def temperature_check(name, log, temperature, scale):
     return seen
 
 
-def worse_f0(results, centre=CENTRE_HZ):
-    """The f0 farther from the centre of the window, and its name; the first one wins a tie."""
-    if not results:
-        raise BenchError("no f0 to choose from")
-    for name, frequency in results.items():
-        if not isinstance(frequency, (int, float)) or not math.isfinite(frequency) or frequency <= 0:
-            raise BenchError(f"f0 {name} is {frequency!r}, not a frequency")
-    name = max(results, key=lambda key: abs(results[key] - centre))
-    return name, results[name]
+def kept_end(text):
+    """The end of the temperature range at which the code trimmed at the run's temperature is kept."""
+    try:
+        temperature = float(text)
+    except (TypeError, ValueError):
+        raise BenchError(f"run temperature {text!r} is not a number") from None
+    if temperature not in ENDS:
+        raise BenchError(f"run temperature {text} C is not an end of the range {sorted(ENDS)}")
+    return temperature, ENDS[temperature]
 
 
 def trim_at(temperature, folder, nodes, vdd, scale):
-    """Run A at the given temperature and its run B there; the code, f0, iptat and the end state of the trim."""
+    """Run A at the given temperature and its run B there; the code, f0, iptat, the end state of the trim
+    and run A's step limit."""
     vvp = ROOT / "build" / "gatlog_trim.vvp"
     if not vvp.exists():
         raise BenchError(f"{vvp} is missing: run make first")
-    name = f"drift_a_{temperature}c"
+    name = f"drift_a_{temperature:g}c"
 
     # ngspice lowers the case of the d_cosim path, so the logic is linked from a lower-case folder
     with tempfile.TemporaryDirectory(prefix="gatlog") as link_folder:
         link = Path(link_folder) / "trim.vvp"
         link.symlink_to(vvp)
-        log_a = ngspice(trim.trim_deck(str(link), temperature, nodes), name, folder)
+        log_a, step = trim.run_a(str(link), name, folder, temperature, nodes)
     temperature_check(name, log_a, temperature, scale)
     done_check(name, log_a, vdd)
     code = handed_code(log_a, vdd)
     trim.bias_check(name, log_a)
 
-    name_b = f"drift_b_{temperature}c"
+    name_b = f"drift_b_{temperature:g}c"
     state = trim.final_state(log_a, nodes)
     log_b, trimmed = trim.filter_run(name_b, code, 1, folder, log_a, state, temperature)
     temperature_check(name_b, log_b, temperature, scale)
     same = abs(value(log_a, "check_vdum") - value(log_b, "check_vdum")) * 1e3
     if same > trim.SAME_SAMPLE_MV:
         raise BenchError(f"runs {name} and {name_b} disagree by {same:.2f} mV on vdum, so they are not the same sample")
-    return code, trimmed["f0_hz"], value(log_a, "iptat_ua"), state
+    return code, trimmed["f0_hz"], value(log_a, "iptat_ua"), state, step
 
 
 def keep_at(code, state, trimmed, temperature, folder, nodes, scale):
     """f0 at the other temperature, after the circuit has settled there from the end state of the trim."""
-    name = f"drift_w_{trimmed}c_{temperature}c"
+    name = f"drift_w_{trimmed:g}c_{temperature:g}c"
     log_s, settled = trim.settle(f"{name}_settle", code, 1, folder, nodes, temperature, state)
     temperature_check(f"{name}_settle", log_s, temperature, scale)
     log, filtered = trim.filter_run(name, code, 1, folder, log_s, settled, temperature)
@@ -101,23 +105,18 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
     scale = float(os.environ.get("SIGNOFF_IBIAS_SCALE", "1"))
+    trimmed, worn = kept_end(os.environ.get("SIGNOFF_TEMP"))
 
     nodes = trim.state_nodes()
-    figures = {}
-    kept = {}
-    for trimmed, worn in ENDS:
-        code, f0_trimmed, iptat, state = trim_at(trimmed, folder, nodes, vdd, scale)
-        figures[f"code_{trimmed}c"] = code
-        figures[f"iptat_{trimmed}c_ua"] = iptat
-        figures[f"f0_{trimmed}c_hz"] = f0_trimmed
-        kept[f"f0_{trimmed}c_to_{worn}c_hz"] = keep_at(code, state, trimmed, worn, folder, nodes, scale)
+    code, f0_trimmed, iptat, state, step = trim_at(trimmed, folder, nodes, vdd, scale)
+    kept = keep_at(code, state, trimmed, worn, folder, nodes, scale)
 
-    _, worst = worse_f0(kept)
-    for name, number in figures.items():
-        print(f"{name} = {number}" if name.startswith("code") else f"{name} = {number:.6g}")
-    for name, number in kept.items():
-        print(f"{name} = {number:.6g}")
-    print(f"f0_drift_hz = {worst:.6g}")
+    print(f"code = {code}")
+    print(f"iptat_ua = {iptat:.6g}")
+    print(f"f0_trimmed_hz = {f0_trimmed:.6g}")
+    print(f"run_a_step_us = {step * 1e6:g}")
+    print(f"kept_at_c = {worn:g}")
+    print(f"f0_drift_hz = {kept:.6g}")
 
 
 if __name__ == "__main__":

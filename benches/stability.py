@@ -40,8 +40,10 @@ CUTS = {
 # current, which is printed. The target legs only carry current with trim_en high, and the low leg sees
 # Crep through the replica reset switch while ramp_reset is high. With the switch open the ramp integrates
 # to its rail, which gives Crep a DC level. The extracted core's operating point finds it only from there,
-# and the point with Crep starts from it: from the point at the high input level it stopped with a
+# and the point with Crep may start from it: from the point at the high input level it stopped with a
 # timestep too small at tt once the core had its lead capacitor and the dummy its longer followers.
+# From the free point's solution, whose ramp sits at the rail, the point with Crep failed at tt after
+# four minutes in the homotopies, while its own start solved it in about a minute, so it tries that first.
 CONDITIONS = {
     "low": {"level": -0.95, "trim": 0, "reset": 1, "integrate": 0,
             "loops": ("compressor", "driver1", "driver2", "regulator", "dummy")},
@@ -49,7 +51,8 @@ CONDITIONS = {
              "loops": ("compressor", "driver1", "driver2", "regulator", "dummy")},
     "free": {"level": 0.0, "trim": 1, "reset": 0, "integrate": 1, "loops": ("target_low",),
              "start": {"xdut.ramp": "{vdd}"}},
-    "crep": {"level": 0.0, "trim": 1, "reset": 1, "integrate": 0, "loops": ("target_low", "target_high")},
+    "crep": {"level": 0.0, "trim": 1, "reset": 1, "integrate": 0, "loops": ("target_low", "target_high"),
+             "own_first": True},
 }
 
 # deck nodes held by sources that differ between operating points, and the setting of each
@@ -363,7 +366,7 @@ wrdata stability_{condition}.txt {' '.join(columns)}
 
 def starts(condition, guess):
     """Nodesets to try in turn: the guess (a settled transient or the last point solved), then the
-    operating point's own.
+    operating point's own; the other way round for a point marked own_first.
 
     The extracted core often fails every DC homotopy and the pseudo-transient from zero, and a settled
     state or a point solved at another input level brings it within reach. The nodes that the deck's
@@ -382,7 +385,8 @@ def starts(condition, guess):
             lines.append(f".nodeset v({node})={{vdd*{setting[DRIVEN[node]]}}}")
         elif node not in own:
             lines.append(line)
-    return [first + "".join(line + "\n" for line in lines), first]
+    guessed = first + "".join(line + "\n" for line in lines)
+    return [first, guessed] if setting.get("own_first") else [guessed, first]
 
 
 def operating_point(condition, netlist, folder, guess):

@@ -19,6 +19,11 @@ RELEASE = 1e-3
 # once the loops have settled enough for the filter runs to start from its end state (at 1 ms the
 # 0 C filter run fell back to a latch)
 STOP = 12e-3
+# run A's step limit: with 10 us the comparator's trip at the fast corner stopped the run. 3 us takes
+# about a fifth fewer time points than 2 us, but stopped tt sample 4 of CI's draw with a timestep too
+# small at 3.57 ms, where 2 us and 2.5 us ran to the end, so a run that stops so is run once more at 2 us
+STEP = 3e-6
+RETRY_STEP = 2e-6
 SAME_SAMPLE_MV = 1.0
 BIAS_TOLERANCE = 0.10
 SETTLE = 5e-3
@@ -90,7 +95,7 @@ def end_prints(nodes):
             "".join(f"print v({node})[length(time)-1]\n" for node in nodes))
 
 
-def trim_deck(logic_file, temperature=None, nodes=()):
+def trim_deck(logic_file, temperature=None, nodes=(), step=STEP):
     include = (ROOT / "benches" / "trim_logic.inc").read_text().replace("$ROOT/build/gatlog_trim.vvp", logic_file)
     rise = 50e-9
     cells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -109,8 +114,7 @@ rrst rsts rst_n 1k
 .save v(clk) v(rst_n) v(done) i(vdd) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(half)
 .save v(xdut.vdum) {' '.join(PROBES)}
 {''.join(f".save v({node})" + chr(10) for node in nodes)}.control
-* a 3 us step limit, because with 10 us the comparator's trip at the fast corner stopped the run
-{start}tran 3u {STOP:g} 0 3u
+{start}tran {step * 1e6:g}u {STOP:g} 0 {step * 1e6:g}u
 set wr_singlescale
 set wr_vecnames
 wrdata trim_a.txt v(clk) v(rst_n) v(done) i(vdd)
@@ -120,6 +124,17 @@ print v(done)[length(time)-1]
 {end_prints(nodes)}{report}.endc
 .end
 """
+
+
+def run_a(logic_file, name, folder, temperature=None, nodes=()):
+    """Run A at STEP, and once more at RETRY_STEP as NAME_retry when ngspice stops with a timestep too
+    small; the log and the step limit of the run that ended."""
+    try:
+        return ngspice(trim_deck(logic_file, temperature, nodes), name, folder), STEP
+    except BenchError as error:
+        if "Timestep too small" not in str(error):
+            raise
+    return ngspice(trim_deck(logic_file, temperature, nodes, RETRY_STEP), f"{name}_retry", folder), RETRY_STEP
 
 
 def code_sources(code, half, ramp=None):
@@ -252,7 +267,7 @@ def main():
         link = Path(link_folder) / "trim.vvp"
         link.symlink_to(vvp)
         nodes = state_nodes()
-        log_a = ngspice(trim_deck(str(link), nodes=nodes), "trim_a", folder)
+        log_a, step = run_a(str(link), "trim_a", folder, nodes=nodes)
     vdd = float(os.environ["SIGNOFF_VDD"])
     levels = [value(log_a, f"v(code{bit})[length(time)-1]") for bit in range(5, -1, -1)]
     half = value(log_a, "v(half)[length(time)-1]")
@@ -281,6 +296,7 @@ def main():
         print(f"{name} = {trimmed[name]:.6g}")
     print(f"f0_untrimmed_hz = {untrimmed['f0_hz']:.6g}")
     print(f"same_sample_mv = {same:.4f}")
+    print(f"run_a_step_us = {step * 1e6:g}")
 
 
 if __name__ == "__main__":

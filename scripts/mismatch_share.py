@@ -287,10 +287,11 @@ def private_config(product, limits, folder, deck, samples, reference=False):
     text = pattern.sub(f'schematic = "{folder}/{{cell}}.spice"', product)
     include = re.compile(r'^include\s*=.*$', re.M)
     text = include.sub("", text)
-    bench = re.compile(r'(\[\[bench\]\]\s*\nname\s*=\s*"open_loop"\s*\ndeck\s*=\s*)"[^"]*"')
+    # the product's open_loop bench, up to the blank line after it, becomes the study's deck
+    bench = re.compile(r'\[\[bench\]\]\s*\nname\s*=\s*"open_loop"\s*\n.*?(?=\n\s*\n|\Z)', re.S)
     if len(bench.findall(text)) != 1:
-        raise NetlistError("the configuration has no open_loop bench with its deck on the next line")
-    text = bench.sub(lambda match: match.group(1) + toml_value(deck), text)
+        raise NetlistError("the configuration has no single open_loop bench")
+    text = bench.sub(lambda match: f'[[bench]]\nname = "open_loop"\ndeck = {toml_value(deck)}', text)
 
     locked = tomllib.loads(limits)
     head = [f"{key} = {toml_value(locked[key])}" for key in ("kind", "kit")]
@@ -392,7 +393,7 @@ def main(argv=None):
     cells = tomllib.loads(product)["library"]["cells"]
     files = [CIRCUITS / f"{cell}.spice" for cell in cells]
     sources = {cell: path.read_text() for cell, path in zip(cells, files)}
-    bench = (ROOT / "benches" / "open_loop.sp").read_text()
+    bench = (ROOT / "benches" / "mismatch_ac.sp").read_text()
     OUT.mkdir(parents=True, exist_ok=True)
     summary = {"circuits_sha256": digest(files), "bench_sha256": hashlib.sha256(bench.encode()).hexdigest(), "groups": {}}
     print(f"circuits sha256 {summary['circuits_sha256']}", flush=True)

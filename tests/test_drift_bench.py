@@ -16,25 +16,21 @@ def trim_log(levels, half=HIGH):
     return "\n".join(lines + [f"v(half)[length(time)-1] = {half}", ""])
 
 
-class WorseTest(unittest.TestCase):
-    def test_farther_from_centre_in_both_orders(self):
-        for cold, hot in ((1012.0, 961.0), (961.0, 1012.0)):
-            name, worst = drift.worse_f0({"f0_0c_to_70c_hz": hot, "f0_70c_to_0c_hz": cold})
-            self.assertEqual(worst, 961.0)
-            self.assertEqual(name, "f0_0c_to_70c_hz" if hot == 961.0 else "f0_70c_to_0c_hz")
+class EndTest(unittest.TestCase):
+    def test_each_end_keeps_at_the_other(self):
+        self.assertEqual(drift.kept_end("0"), (0.0, 70.0))
+        self.assertEqual(drift.kept_end("70"), (70.0, 0.0))
+        self.assertEqual(drift.kept_end("70.0"), (70.0, 0.0))
 
-    def test_above_and_below_compare_by_distance(self):
-        self.assertEqual(drift.worse_f0({"up": 1040.0, "down": 970.0})[1], 1040.0)
-        self.assertEqual(drift.worse_f0({"up": 1020.0, "down": 970.0})[1], 970.0)
-
-    def test_garbled_f0_fails(self):
-        for bad in (float("nan"), float("inf"), -980.0, 0.0, "980"):
+    def test_inside_the_range_fails(self):
+        for temperature in ("27", "-0.5", "71"):
             with self.assertRaises(drift.BenchError):
-                drift.worse_f0({"up": 1000.0, "down": bad})
+                drift.kept_end(temperature)
 
-    def test_nothing_fails(self):
-        with self.assertRaises(drift.BenchError):
-            drift.worse_f0({})
+    def test_missing_or_garbled_fails(self):
+        for text in (None, "", "x", "nan"):
+            with self.assertRaises(drift.BenchError):
+                drift.kept_end(text)
 
 
 class HandOverTest(unittest.TestCase):

@@ -154,17 +154,23 @@ class Configuration(unittest.TestCase):
         self.assertEqual(config["library"]["schematic"], "build/mismatch/pairs/{cell}.spice")
         bench = next(item for item in config["bench"] if item["name"] == "open_loop")
         self.assertEqual(bench["deck"], "build/mismatch/open_loop.sp")
+        self.assertEqual(set(bench), {"name", "deck"})
         self.assertNotIn("include", config)
         sampled = [row for row in config["spec"] if row.get("samples") == 50]
         self.assertEqual(len(sampled), len(mismatch_share.FIGURES))
         self.assertIn("tt", [corner["name"] for corner in config["corner"]])
+
+    def test_missing_open_loop_bench_fails(self):
+        with self.assertRaises(mismatch_share.NetlistError):
+            mismatch_share.private_config(self.product.replace('name = "open_loop"', 'name = "other"'),
+                                          self.limits, "f", "d", 50)
 
     def test_missing_schematic_fails(self):
         with self.assertRaises(mismatch_share.NetlistError):
             mismatch_share.private_config(self.product.replace("schematic", "netlist"), self.limits, "f", "d", 50)
 
     def test_study_deck(self):
-        bench = (ROOT / "benches" / "open_loop.sp").read_text()
+        bench = (ROOT / "benches" / "mismatch_ac.sp").read_text()
         deck = mismatch_share.study_deck(bench, "build/mismatch/nodeset.inc")
         self.assertIn("optran 0 1 1 20u 10m 0\nop\nprint all > nodes.txt\n", deck)
         self.assertIn("if worst gt 0.5*expected", deck)

@@ -254,6 +254,11 @@ class StartTest(unittest.TestCase):
     def test_first_point_starts_from_nothing(self):
         self.assertEqual(stability.starts("low", ""), [""])
 
+    def test_crep_tries_its_own_start_first(self):
+        self.assertEqual(stability.starts("crep", self.GUESS),
+                         ["", ".nodeset v(in)=4.1e-01\n.nodeset v(xdut.ramp)=6.3e-01\n"
+                              ".nodeset v(ramp_reset)={vdd*1}\n.nodeset v(xdut.vlg)=1.37e-01\n"])
+
 class StateNodesetsTest(unittest.TestCase):
     def test_known_lines(self):
         self.assertEqual(stability.state_nodesets({"xdut.v1": 0.5, "in": 0.55}),

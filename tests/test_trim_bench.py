@@ -157,5 +157,45 @@ class TrimDeckTest(unittest.TestCase):
         self.assertLess(trim.STOP - freeze, 2.5 * trim.PERIOD)
 
 
+class RunATest(unittest.TestCase):
+    STOPPED = trim.BenchError("run trim_a failed: doAnalyses: TRAN:  Timestep too small; time = 0.00357235")
+
+    def run_a(self, outcomes):
+        calls = []
+
+        def fake(deck, name, folder):
+            calls.append((name, [line for line in deck.splitlines() if line.startswith("tran ")]))
+            outcome = outcomes[len(calls) - 1]
+            if isinstance(outcome, Exception):
+                raise outcome
+            return outcome
+
+        with tempfile.TemporaryDirectory() as folder:
+            netlist = Path(folder) / "cells.spice"
+            netlist.write_text(".subckt gatlog_core a b\n.ends\n")
+            environment = {"SIGNOFF_NETLIST": str(netlist), "SIGNOFF_HEADER": str(Path(folder) / "header.spice"),
+                           "PDK_ROOT": folder}
+            with mock.patch.dict(os.environ, environment), mock.patch.object(trim, "ngspice", fake):
+                return trim.run_a("/tmp/logic.vvp", "trim_a", Path(folder)), calls
+
+    def test_first_run_ends(self):
+        (log, step), calls = self.run_a(["first"])
+        self.assertEqual((log, step), ("first", 3e-6))
+        self.assertEqual(calls, [("trim_a", ["tran 3u 0.012 0 3u"])])
+
+    def test_timestep_stop_runs_again_at_2_us(self):
+        (log, step), calls = self.run_a([self.STOPPED, "second"])
+        self.assertEqual((log, step), ("second", 2e-6))
+        self.assertEqual(calls, [("trim_a", ["tran 3u 0.012 0 3u"]), ("trim_a_retry", ["tran 2u 0.012 0 2u"])])
+
+    def test_other_failure_is_not_run_again(self):
+        with self.assertRaises(trim.BenchError):
+            self.run_a([trim.BenchError("run trim_a failed: exit code 1"), "second"])
+
+    def test_second_stop_fails(self):
+        with self.assertRaises(trim.BenchError):
+            self.run_a([self.STOPPED, self.STOPPED])
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -1,4 +1,6 @@
-gatlog open loop: small-signal response at the fixed code, after the pseudo-transient operating point
+gatlog mismatch share: small-signal response at the fixed code, after the pseudo-transient operating point
+* the deck of the design-time study of Mismatch share of f0 (make mismatch), which reworks it per group;
+* the product's open_loop bench is benches/open_loop.py
 
 .include "$ROOT/circuits/gatlog.spice"
 .include "$ROOT/benches/fixed_code.inc"

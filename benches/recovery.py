@@ -147,7 +147,7 @@ def tone_deck(plan, code):
 * norton input
 bin 0 in i = {PEAK}*({terms})
 
-* a 20 us step limit, 50 points a period at 1 kHz; against 10 us it moved recover_ms by less than 0.01 ms
+* a 20 us step limit, 50 points a period at 1 kHz; against 10 us it moved recover_ms by about 0.01 ms or less
 .control
 save {probes}
 tran 2u {stop:.9g} 0 20u uic

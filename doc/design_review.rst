@@ -135,10 +135,12 @@ marked pending has not been made.
    * - R13
      - CPU time was undercounted. CI holds about 25 whole-circuit trims of 13 to 17 ms each.
      - Costs CI time
-     - Reset is released at 1 ms and run A stops at 13 ms. One whole-circuit trim takes about
-       90 s of transient plus two filter runs of about 15 s each.
-     - One slow-corner trim run took 138 s of wall time on one thread; the whole CI run took
-       302 s to 343 s on 8 cores in the last three runs.
+     - Reset is released at 1 ms and run A stops 1.4 ms after the freeze, at 12 ms, with a 3 us
+       step limit. clk and rst_n reach the logic's bridge without kit buffers, which cost about
+       55 time points a clock edge. A drift run holds one trim, and the row runs it at both ends
+       of the temperature range (Design failures, CI run time).
+     - Run A at tt took 211 s on one thread beside 327 s for the deck before the change. The
+       whole CI run in a fresh clone of commit 7f6b1f6 took 25.6 minutes on 8 cores.
 
 Second review
 -------------

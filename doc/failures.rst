@@ -275,6 +275,20 @@ CI run time
   biases within 0.04 %. At 1.0 ms after the freeze the 0 C filter run of the drift bench fell back
   to a latch at tt, so the run keeps 1.4 ms.
 
+  The CI run of commit 17e1eb1 with that run A still took 31.2 minutes, for four reasons. Trim tt
+  sample 4 stopped with a timestep too small at 3.57 ms as the comparator tripped, where 2 us and
+  2.5 us ran to the end. The pseudo-transient operating point of the open_loop deck failed at ff
+  and 0 C after 474 s. At tt the point with Crep of the stability bench spent four minutes in the
+  homotopies from the free point's solution. The drift runs took 440 s each with two trims and
+  came last in signoff's order, so the ninth started only when the first ended. Run A is now run
+  once more at 2 us when it stops with a timestep too small at 3 us. The open_loop bench starts
+  from the end of a start-up at the fixed code, as the noise bench does, and gives 1206.2 Hz at ff
+  and 0 C. The point with Crep tries its own start first. The drift bench trims at its run's
+  temperature and keeps the code at the other end, and row f0_drift runs it at 0 and 70 C, so the
+  row holds the worse of the two directions with one trim a run. The recovery transient has a 20
+  us step limit (10 us before), which moved recover_ms by about 0.01 ms or less at every corner.
+  The CI run of commit 7f6b1f6 took 25.6 minutes (README, Results).
+
 Operating point at 0 C
   Newton reached the settled state but some node kept moving by a few uV between iterations, so
   it never met the 1 uV node tolerance and fell back to a latch. The operating-point decks use

@@ -17,7 +17,7 @@ belongs to the group of the instance that holds it.
 Results
 -------
 
-Schematic at tt (1.2 V, 27 C), at the fixed code of the open_loop bench, 50 mismatch samples for each
+Schematic at tt (1.2 V, 27 C), at the fixed code of benches/fixed_code.inc, 50 mismatch samples for each
 group. The table is from the core of commit 1deeacb. The study was not run again after the tuning
 copies became three branches of 3u x 30u, the state followers 0.3u x 9u and the positive-term
 cascodes 6u/6u, so the rows of the tuning copies and the followers describe the earlier sizes. Every figure is a sigma in % of the mean: f0 at the band-pass peak (BP) and at the low-pass −90°
@@ -80,13 +80,16 @@ and the target were changed again while the groups ran, and those changes are no
 state was never committed: the commit that followed differs from it in gatlog_bias.spice,
 gatlog_core.spice and gatlog_target.spice.
 
-The study deck differs from the open_loop bench in two ways. Every run starts from the operating point
-without mismatch, given to ngspice as a nodeset, with a plain Newton step ahead of optran's stepping.
-With the bench's own operating point, mismatch samples at tt stopped with a timestep too small after
-minutes each, so 50 samples a group could not be run. The bias check is also widened from 10 % to 50 %,
-because mismatch alone moves an expander bias by more than 10 % and a share needs the f0 of every
-sample. A latched operating point, with both biases near zero, is still rejected. With the 10 % check,
-4 of the first 19 samples of group all gave no f0.
+The study's deck is benches/mismatch_ac.sp, which was the open_loop bench's deck until that bench
+began to start from the end of a start-up (Design failures, CI run time). The script reworks it per
+group and names its bench open_loop in the private configuration. The study deck differs from the
+plain deck in two ways. Every run starts from the operating point without mismatch, given to ngspice
+as a nodeset, with a plain Newton step ahead of optran's stepping. With the bench's own operating
+point, mismatch samples at tt stopped with a timestep too small after minutes each, so 50 samples a
+group could not be run. The bias check is also widened from 10 % to 50 %, because mismatch alone moves
+an expander bias by more than 10 % and a share needs the f0 of every sample. A latched operating
+point, with both biases near zero, is still rejected. With the 10 % check, 4 of the first 19 samples
+of group all gave no f0.
 
 Before the groups, the switch was checked with mm_ok=0 on every device. All five samples (seeds 1 to
 5) gave the same figures, f0 = 1119.22 Hz (BP) and 1076.32 Hz (LP). The run with the kit's typical

@@ -32,7 +32,7 @@ after the freeze; the rest of the circuit runs on ibias.
 
 ## Results
 
-Every figure below was made by the whole `bash .ci/run` in a fresh clone of commit ea68876 (both
+Every figure below was made by the whole `bash .ci/run` in a fresh clone of commit 7f6b1f6 (both
 configurations of `make signoff`, side by side, on 8 cores). In both configurations the core is
 simulated from its extracted layout (capacitance only) and every other block from its schematic.
 signoff/gatlog_core.toml ended SIGNOFF PASS, and signoff/gatlog.toml ended SIGNOFF OPEN with every
@@ -43,22 +43,22 @@ ibias x1.1). The same benches run one at a time with
 
 | Figure | Bench | tt | slow | fast | Limit |
 |---|---|---|---|---|---|
-| f0 after trim, worse of band-pass peak and low-pass -90 degrees (Hz) | trim | 997.7 | 1001.9 | 993.8 | 950 to 1050 |
-| band-pass peak / low-pass -90 degrees (Hz) | trim | 997.7 / 998.6 | 998.7 / 1001.9 | 998.1 / 993.8 | |
+| f0 after trim, worse of band-pass peak and low-pass -90 degrees (Hz) | trim | 997.8 | 1001.9 | 993.8 | 950 to 1050 |
+| band-pass peak / low-pass -90 degrees (Hz) | trim | 997.8 / 998.6 | 998.7 / 1001.9 | 998.0 / 993.8 | |
 | q_bp | trim | 0.928 | 0.921 | 1.003 | |
 | trim code | trim | 25 | 39 | 13 | |
-| f0 after trim, drawn core configuration (Hz) | trim (gatlog_core) | 997.7 | 1001.9 | 993.8 | 950 to 1050 |
-| f0 after trim, 6 mismatch samples (Hz) | trim | 969.4 to 1033.9 | 976.9 to 1034.2, sample 3 stops at the bias check | 976.4 to 1034.1 | 950 to 1050 |
+| f0 after trim, drawn core configuration (Hz) | trim (gatlog_core) | 997.8 | 1001.9 | 993.8 | 950 to 1050 |
+| f0 after trim, 6 mismatch samples (Hz) | trim | 969.4 to 1018.8 | 976.9 to 1034.3, sample 3 stops at the bias check | 976.4 to 1016.1 | 950 to 1050 |
 | clock cycles from reset release to frozen code | trim | 14.489 | 14.489 | 14.489 | at most 16 |
-| supply current during and after the trim (uA) | trim | 8.83 | 7.61 | 10.11 | at most 20 at tt |
-| f0 at the fixed code 25, 0 C / 70 C (Hz) | open_loop | 1006.1 / 988.8 | 822.3 / 813.0 | no operating point / 1214.1 | reported |
+| supply current during and after the trim (uA) | trim | 8.88 | 7.65 | 10.17 | at most 20 at tt |
+| f0 at the fixed code 25, 0 C / 70 C (Hz) | open_loop | 1006.1 / 988.8 | 822.3 / 813.0 | 1206.2 / 1214.1 | reported |
 | THD, 500 nA peak at 200 Hz, low-pass (%) | thd | 0.53 | 0.66 | 0.41 | at most 1 (stretch 0.5) |
 | dynamic range, 100 Hz to 10 kHz, .noise estimate (dB) | noise | 46.9 | | | at least 55 at tt |
 | least phase margin of all loops (deg) | stability | 67.1 | 67.9 | 63.6 | at least 45 |
 | settling after the supply ramp from 0 V (ms) | startup | 2.05 | 2.66 | 2.45 | at most 5 |
-| recovery after 1.1 uA peak tones at 0.71 f0 and f0 (ms) | recovery | 0.69 | 0.83 | 0.58 | at most 5 (own row) |
-| f0 trimmed at one end of 0 to 70 C and kept at the other (Hz) | drift | 988.9 | 984.6 | 1015.9 | 950 to 1050 (own row) |
-| the same, 6 mismatch samples at tt (Hz) | drift | 958.7 to 1027.0, sample 5 stops with a timestep too small | | | 950 to 1050 (own row) |
+| recovery after 1.1 uA peak tones at 0.71 f0 and f0 (ms) | recovery | 0.69 | 0.84 | 0.58 | at most 5 (own row) |
+| f0 trimmed at one end of 0 to 70 C and kept at the other, worse direction (Hz) | drift | 988.9 | 984.7 | 1015.9 | 950 to 1050 (own row) |
+| the same, 6 mismatch samples at tt (Hz) | drift | 958.7 to 1027.0 | | | 950 to 1050 (own row) |
 | least drain voltage of the exponential devices (UT) | dc_table | 9.25 | 12.93 | 5.15 | at least 5 (own row) |
 | largest leakage into an Itun node (pA) | dc_table | 4.8 | 2.1 | 17.8 | at most 20 (own row) |
 | largest leakage into the DAC output or a target leg (% of its current) | dc_table | 0.04 | 0.02 | 0.19 | at most 1 (own row) |
@@ -70,14 +70,16 @@ corner, with the other blocks from their schematics. The picture of the layout i
 doc/gatlog_core_layout.png, made by `make doc/gatlog_core_layout.png`.
 
 f0 after trim is met at every corner, and so are the stability, start-up, THD, supply, saturation,
-leakage, drift and recovery rows. A 1.2 pF lead capacitor from v1f into node 2 brought the
-band-pass peak and the low-pass -90 degree point within 0.4 % of each other at every corner, where
-they were 4 % apart (Design review, finding 2). Under mismatch 17 of 18 samples lie inside the
-window, and slow sample 3 stops at the 10 % check on the expander biases, whose low-pass figure is
-7.6 % high at the fast corner even without mismatch (f0 under mismatch, attempts 1 to 3). The THD
-stretch of 0.5 % is missed at tt and slow since the lead capacitor went in. The crossings of the
-specification's ranges are in Crossings of the ranges, run on the circuits before that change. The
-misses, with their causes, are listed in signoff/pending, which `make test` prints.
+leakage, drift and recovery rows, the drift on every mismatch sample too. A 1.2 pF lead capacitor
+from v1f into node 2 brought the band-pass peak and the low-pass -90 degree point within 0.4 % of
+each other at every corner, where they were 4 % apart (Design review, finding 2). Under mismatch 17
+of 18 samples lie inside the window, and slow sample 3 stops at the 10 % check on the expander
+biases, whose low-pass figure is 7.6 % high at the fast corner even without mismatch (f0 under
+mismatch, attempts 1 to 3). Run A of tt sample 4 stopped with a timestep too small at its 3 us step
+limit and ran to the end when run again at 2 us, which the bench does by itself. The THD stretch of
+0.5 % is missed at tt and slow since the lead capacitor went in. The crossings of the
+specification's ranges are in Crossings of the ranges. The misses, with their causes, are listed in
+signoff/pending, which `make test` prints.
 
 ## Sign-off
 
@@ -101,11 +103,11 @@ On a machine with the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Icarus Veril
 
 `.ci/run` checks the tools, installs numpy if it is missing, and runs `make test`.
 
-Run times on this machine: one whole-circuit trim with the extracted core takes about 5 to 7 minutes
-on one thread. The whole `bash .ci/run` in a fresh clone of commit ea68876 took 36.0 minutes on 8
-cores, 35.3 of them in the sign-off step, with both configurations running side by side. That is
-over the 30 minutes asked of CI: signoff/gatlog.toml runs 21 whole-circuit trims and 9 drift runs of
-two trims each, and 22 of their 24 mismatch samples now run to the end.
+Run times on this machine: one whole-circuit trim with the extracted core takes about 3.5 minutes
+on one thread, and up to 5 minutes with every core busy. The whole `bash .ci/run` in a fresh clone of commit 7f6b1f6 took 25.6
+minutes on 8 cores, 25.0 of them in the sign-off step, with both configurations running side by
+side. signoff/gatlog.toml runs 21 whole-circuit trims and 18 drift runs of one trim each
+(Design failures, CI run time).
 
 ## Layout of the project
 

@@ -91,6 +91,12 @@ an expander bias by more than 10 % and a share needs the f0 of every sample. A l
 point, with both biases near zero, is still rejected. With the 10 % check, 4 of the first 19 samples
 of group all gave no f0.
 
+A check run of the study's first step (two samples at tt, schematic) on the circuits of commit 8ef9338
+found no operating point, without mismatch either: ngspice stopped the .ac of the plain deck with a
+timestep too small at node ibias. The study therefore does not run on the current circuits until its
+deck starts from a start-up as the open_loop bench does, and the table above stays that of the older
+core.
+
 Before the groups, the switch was checked with mm_ok=0 on every device. All five samples (seeds 1 to
 5) gave the same figures, f0 = 1119.22 Hz (BP) and 1076.32 Hz (LP). The run with the kit's typical
 libraries in place of its mismatch libraries gave 1119.31 Hz and 1076.56 Hz, 0.008 % and 0.022 %

@@ -275,6 +275,10 @@ def row_name(figure):
     return "share_" + figure
 
 
+# the study deck's response file, measured after each run
+POST = "${PYTHON_EXE:-python3} scripts/measure.py ac open_loop.txt --bp 'i(vbp)' --lp 'i(vlp)'"
+
+
 def private_config(product, limits, folder, deck, samples, reference=False):
     """The product configuration with its schematics in folder, the study's deck and one sampled row a figure.
 
@@ -291,7 +295,8 @@ def private_config(product, limits, folder, deck, samples, reference=False):
     bench = re.compile(r'\[\[bench\]\]\s*\nname\s*=\s*"open_loop"\s*\n.*?(?=\n\s*\n|\Z)', re.S)
     if len(bench.findall(text)) != 1:
         raise NetlistError("the configuration has no single open_loop bench")
-    text = bench.sub(lambda match: f'[[bench]]\nname = "open_loop"\ndeck = {toml_value(deck)}', text)
+    text = bench.sub(lambda match: f'[[bench]]\nname = "open_loop"\ndeck = {toml_value(deck)}\npost = {toml_value(POST)}',
+                     text)
 
     locked = tomllib.loads(limits)
     head = [f"{key} = {toml_value(locked[key])}" for key in ("kind", "kit")]

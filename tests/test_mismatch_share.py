@@ -154,7 +154,8 @@ class Configuration(unittest.TestCase):
         self.assertEqual(config["library"]["schematic"], "build/mismatch/pairs/{cell}.spice")
         bench = next(item for item in config["bench"] if item["name"] == "open_loop")
         self.assertEqual(bench["deck"], "build/mismatch/open_loop.sp")
-        self.assertEqual(set(bench), {"name", "deck"})
+        self.assertEqual(set(bench), {"name", "deck", "post"})
+        self.assertIn("scripts/measure.py ac open_loop.txt", bench["post"])
         self.assertNotIn("include", config)
         sampled = [row for row in config["spec"] if row.get("samples") == 50]
         self.assertEqual(len(sampled), len(mismatch_share.FIGURES))

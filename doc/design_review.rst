@@ -139,8 +139,9 @@ marked pending has not been made.
        step limit. clk and rst_n reach the logic's bridge without kit buffers, which cost about
        55 time points a clock edge. A drift run holds one trim, and the row runs it at both ends
        of the temperature range (Design failures, CI run time).
-     - Run A at tt took 211 s on one thread beside 327 s for the deck before the change. The
-       whole CI run in a fresh clone of commit 7f6b1f6 took 25.6 minutes on 8 cores.
+     - Run A at tt with the extracted core took 211 s on one thread beside 327 s for the deck
+       before the change. The whole CI run in a fresh clone of commit 7f6b1f6 took 25.6 minutes
+       on 8 cores.
 
 Second review
 -------------

@@ -264,16 +264,17 @@ CI run time
   The whole CI run took 36.0 minutes on commit ea68876 and 33.3 on 9d8e94e, against the 30 asked.
   Run A of the trim, which CI runs 42 times (21 trims, two in each of the 9 drift runs, and 3 in
   the drawn-core configuration), took most of it. Its time points at tt were counted from the deck
-  of the CI run of commit 9d8e94e: 11,560, and even after the freeze, when no output of the logic
-  changes, each clock edge cost about 55 of them, because ngspice resolves the kit buffer in front
-  of the bridge, which switches in a few picoseconds. The architecture puts kit buffers on the
-  outputs of the logic and on cmp, which cross from the analog macro; clk and rst_n come from the
-  SoC's logic, and now reach the bridge straight from the bench's sources through their 1 kOhm
-  resistors. With that, a 3 us step limit (2 us before) and the run ending 1.4 ms after the freeze
-  (13 ms before in the trim bench, 12 ms in the drift bench), run A at tt took 7,658 time points
-  and 211 s, against 327 s for the old deck run beside it, with the same code and the expander
-  biases within 0.04 %. At 1.0 ms after the freeze the 0 C filter run of the drift bench fell back
-  to a latch at tt, so the run keeps 1.4 ms.
+  of the CI run of commit 9d8e94e, which simulates the extracted core: 11,560, and even after the
+  freeze, when no output of the logic changes, each clock edge cost about 55 of them, because
+  ngspice resolves the kit buffer in front of the bridge, which switches in a few picoseconds. The
+  architecture puts kit buffers on the outputs of the logic and on cmp, which cross from the
+  analog macro; clk and rst_n come from the SoC's logic, and now reach the bridge straight from
+  the bench's sources through their 1 kOhm resistors. With that, a 3 us step limit (2 us before)
+  and the run ending 1.4 ms after the freeze (13 ms before in the trim bench, 12 ms in the drift
+  bench), run A at tt on the extracted core took 7,658 time points and 211 s, against 327 s for
+  the old deck run beside it, with the same code and the expander biases within 0.04 %. At 1.0 ms
+  after the freeze the 0 C filter run of the drift bench fell back to a latch at tt, so the run
+  keeps 1.4 ms.
 
   The CI run of commit 17e1eb1 with that run A still took 31.2 minutes, for four reasons. Trim tt
   sample 4 stopped with a timestep too small at 3.57 ms as the comparator tripped, where 2 us and
@@ -282,12 +283,12 @@ CI run time
   homotopies from the free point's solution. The drift runs took 440 s each with two trims and
   came last in signoff's order, so the ninth started only when the first ended. Run A is now run
   once more at 2 us when it stops with a timestep too small at 3 us. The open_loop bench starts
-  from the end of a start-up at the fixed code, as the noise bench does, and gives 1206.2 Hz at ff
-  and 0 C. The point with Crep tries its own start first. The drift bench trims at its run's
-  temperature and keeps the code at the other end, and row f0_drift runs it at 0 and 70 C, so the
-  row holds the worse of the two directions with one trim a run. The recovery transient has a 20
-  us step limit (10 us before), which moved recover_ms by about 0.01 ms or less at every corner.
-  The CI run of commit 7f6b1f6 took 25.6 minutes (README, Results).
+  from the end of a start-up at the fixed code, as the noise bench does, and gives 1206.2 Hz on
+  the extracted core at ff and 0 C. The point with Crep tries its own start first. The drift bench
+  trims at its run's temperature and keeps the code at the other end, and row f0_drift runs it at
+  0 and 70 C, so the row holds the worse of the two directions with one trim a run. The recovery
+  transient has a 20 us step limit (10 us before), which moved recover_ms by about 0.01 ms or less
+  at every corner. The CI run of commit 7f6b1f6 took 25.6 minutes (README, Results).
 
 Operating point at 0 C
   Newton reached the settled state but some node kept moving by a few uV between iterations, so

@@ -107,7 +107,9 @@ Run times on this machine: one whole-circuit trim with the extracted core takes 
 on one thread, and up to 5 minutes with every core busy. The whole `bash .ci/run` in a fresh clone of commit 7f6b1f6 took 25.6
 minutes on 8 cores, 25.0 of them in the sign-off step, with both configurations running side by
 side. signoff/gatlog.toml runs 21 whole-circuit trims and 18 drift runs of one trim each
-(Design failures, CI run time).
+(Design failures, CI run time). The same work took 24.9, 26.8 and 29.4 minutes in three later
+clean-clone runs of commits that changed only documents and the mismatch study, so the run time on
+this machine moves by about a sixth from run to run and comes close to the 30 minutes asked.
 
 ## Layout of the project
 

@@ -112,12 +112,13 @@ vrst rsts 0 pwl(0 0 {RELEASE} 0 {RELEASE + rise} {{vdd}})
 rrst rsts rst_n 1k
 {include}
 .save v(clk) v(rst_n) v(done) i(vdd) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(half)
+.save v(integrate) v(cmp) v(xdut.rampf) v(xdut.vhi)
 .save v(xdut.vdum) {' '.join(PROBES)}
 {''.join(f".save v({node})" + chr(10) for node in nodes)}.control
 {start}tran {step * 1e6:g}u {STOP:g} 0 {step * 1e6:g}u
 set wr_singlescale
 set wr_vecnames
-wrdata trim_a.txt v(clk) v(rst_n) v(done) i(vdd)
+wrdata trim_a.txt v(clk) v(rst_n) v(done) i(vdd) v(integrate) v(cmp) v(xdut.rampf) v(xdut.vhi) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 print v(code5)[length(time)-1] v(code4)[length(time)-1] v(code3)[length(time)-1]
 print v(code2)[length(time)-1] v(code1)[length(time)-1] v(code0)[length(time)-1] v(half)[length(time)-1]
 print v(done)[length(time)-1]

@@ -257,8 +257,8 @@ def bias_check(name, log, scale=None):
             raise BenchError(f"run {name}: the {output} expander carries {current * 1e6:.3f} uA, not within 10 % of its bias")
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+def trim_runs(folder, nodes):
+    """Run A and run B at its frozen code; the figures of both, run A's end state and its step limit."""
     vvp = ROOT / "build" / "gatlog_trim.vvp"
     if not vvp.exists():
         raise BenchError(f"{vvp} is missing: run make first")
@@ -266,7 +266,6 @@ def main():
     with tempfile.TemporaryDirectory(prefix="gatlog") as link_folder:
         link = Path(link_folder) / "trim.vvp"
         link.symlink_to(vvp)
-        nodes = state_nodes()
         log_a, step = run_a(str(link), "trim_a", folder, nodes=nodes)
     vdd = float(os.environ["SIGNOFF_VDD"])
     levels = [value(log_a, f"v(code{bit})[length(time)-1]") for bit in range(5, -1, -1)]
@@ -277,26 +276,35 @@ def main():
     cycles = measure.measure_freeze(table, "v(rst_n)", "v(done)", "v(clk)", vdd)["freeze_cycles"]
     idd = measure.measure_supply(table, "i(vdd)", RELEASE)["idd_ua"]
 
-    # run B at the trimmed code starts from the end of run A; run C first settles at the fixed code
-    # from there, because Newton from a state at another code can fail and fall back to a latch
+    # run B at the trimmed code starts from the end of run A
     state = final_state(log_a, nodes)
     log_b, trimmed = filter_run("trim_b", code, 1, folder, log_a, state)
     same = abs(value(log_a, "check_vdum") - value(log_b, "check_vdum")) * 1e3
     if same > SAME_SAMPLE_MV:
         raise BenchError(f"runs A and B disagree by {same:.2f} mV on vdum, so they are not the same sample")
+    return {"code": code, "cycles": cycles, "idd": idd, "trimmed": trimmed, "same": same, "state": state,
+            "step": step}
 
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    nodes = state_nodes()
+    runs = trim_runs(folder, nodes)
+
+    # run C first settles at the fixed code from the end of run A, because Newton from a state at
+    # another code can fail and fall back to a latch
     fixed = fixed_code((ROOT / "benches" / "fixed_code.inc").read_text())
-    log_s, settled = settle("trim_c_settle", fixed, 1, folder, nodes, state=state)
+    log_s, settled = settle("trim_c_settle", fixed, 1, folder, nodes, state=runs["state"])
     _, untrimmed = filter_run("trim_c", fixed, 1, folder, log_s, settled)
 
-    print(f"code = {code}")
-    print(f"freeze_cycles = {cycles:.4f}")
-    print(f"idd_ua = {idd:.4f}")
+    print(f"code = {runs['code']}")
+    print(f"freeze_cycles = {runs['cycles']:.4f}")
+    print(f"idd_ua = {runs['idd']:.4f}")
     for name in ("f0_hz", "f0_bp_hz", "f0_lp_hz", "q_bp"):
-        print(f"{name} = {trimmed[name]:.6g}")
+        print(f"{name} = {runs['trimmed'][name]:.6g}")
     print(f"f0_untrimmed_hz = {untrimmed['f0_hz']:.6g}")
-    print(f"same_sample_mv = {same:.4f}")
-    print(f"run_a_step_us = {step * 1e6:g}")
+    print(f"same_sample_mv = {runs['same']:.4f}")
+    print(f"run_a_step_us = {runs['step'] * 1e6:g}")
 
 
 if __name__ == "__main__":

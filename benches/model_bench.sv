@@ -20,7 +20,7 @@ module model_bench;
   real iptat = 1e-6;
   real in = 0.0;
   real bp, lp;
-  real record_time = 50e-3;
+  real record_time = 20e-3;
   real amplitude = 0.0;
   real frequency = 200.0;
   real temperature_after = 0.0;

@@ -5,30 +5,30 @@
 module gatlog #(
     // core
     parameter real state_capacitance   = 10e-12,
-    parameter real slope_factor        = 1.3,
+    parameter real slope_factor        = 1.397,
     parameter real slope_factor_drift  = 0.0,      // relative change of slope_factor per kelvin
     parameter real core_ratio          = 0.0625,   // Itun per unit of idac
     parameter real driver_limit        = 0.15,     // sink of each source driver, share of ibias
     parameter real temperature         = 27.0,     // die temperature in C at time zero
 
     // DAC cells at 1 uA of iptat
-    parameter real dac_fixed_current   = 20.56e-9,
-    parameter real dac_bit0_current    = 0.514e-9,
-    parameter real dac_bit1_current    = 1.028e-9,
-    parameter real dac_bit2_current    = 2.056e-9,
-    parameter real dac_bit3_current    = 4.112e-9,
-    parameter real dac_bit4_current    = 8.224e-9,
-    parameter real dac_bit5_current    = 16.448e-9,
-    parameter real dac_half_current    = 0.257e-9,
+    parameter real dac_fixed_current   = 22.15e-9,
+    parameter real dac_bit0_current    = 0.5528e-9,
+    parameter real dac_bit1_current    = 1.107e-9,
+    parameter real dac_bit2_current    = 2.214e-9,
+    parameter real dac_bit3_current    = 4.429e-9,
+    parameter real dac_bit4_current    = 8.860e-9,
+    parameter real dac_bit5_current    = 17.72e-9,
+    parameter real dac_half_current    = 0.2771e-9,
 
     // trim path, with the ramp and the target as the comparator sees them
     parameter real replica_ratio       = 0.0625,   // irep per unit of idac
-    parameter real replica_capacitance = 10e-12,
-    parameter real ramp_offset         = 0.0,      // ramp above vlo after a reset
-    parameter real target_slope_factor = 1.3,
+    parameter real replica_capacitance = 11.96e-12,
+    parameter real ramp_offset         = 0.175e-3, // ramp above vlo after a reset
+    parameter real target_slope_factor = 1.164,
     parameter real target_ratio        = 64.0,
-    parameter real comparator_offset   = 0.0,
-    parameter real comparator_delay    = 20e-6,
+    parameter real comparator_offset   = 0.251e-3,
+    parameter real comparator_delay    = 16.4e-6,
 
     parameter real supply_minimum      = 1.0,
     parameter real time_step           = 0.5e-6

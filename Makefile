@@ -6,13 +6,16 @@ CONFIG := signoff/gatlog.toml
 RTL := rtl/gatlog_trim.sv rtl/gatlog_trim_cosim.sv
 VVP := build/gatlog_trim.vvp
 GDS := build/gds/gatlog_core.gds
+MODEL := model/gatlog.sv rtl/gatlog_trim.sv benches/model_bench.sv
+MODEL_VVP := build/model/model_bench.vvp
+RECORDS := build/records
 CONFIGS := signoff/gatlog.toml signoff/gatlog_core.toml
 STEPS := build unit trim-logic lock signoff
 
 # no __pycache__ beside the sources
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: trim build test unit trim-logic lock signoff crossings clean
+.PHONY: trim build model test unit trim-logic lock signoff crossings clean
 
 trim: $(VVP) $(GDS)
 	@status=0; \
@@ -21,11 +24,20 @@ trim: $(VVP) $(GDS)
 	grep -E 'code=.*f0_hz=' build/trim_tt.log || { echo "trim: no line with code and f0_hz"; status=1; }; \
 	exit $$status
 
-build: $(VVP) $(GDS)
+build: $(VVP) $(GDS) $(MODEL_VVP)
 
 $(VVP): $(RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -s gatlog_trim_cosim -o $@ $(RTL)
+
+# the model bench at the model's own defaults; the model bench compiles its own copy with each corner's
+# parameters
+model: $(MODEL_VVP)
+
+$(MODEL_VVP): $(MODEL)
+	@mkdir -p $(@D)
+	: > $(@D)/model_parameters.svh
+	iverilog -g2012 -Wall -I $(@D) -s model_bench -o $@ $(MODEL)
 
 unit:
 	$(PYTHON) tests/run_unit.py
@@ -37,6 +49,7 @@ trim-logic:
 lock:
 	signoff lock
 	signoff validate signoff/crossings.toml
+	signoff validate signoff/model_records.toml
 
 # the crossings of the specification's ranges (Crossings of the ranges), outside CI, about 15 minutes
 crossings: $(VVP) $(GDS)
@@ -92,3 +105,18 @@ doc/gatlog_core_layout.png: layout/plot_layout.py build/gds/gatlog_core.gds
 .PHONY: mismatch
 mismatch:
 	$(PYTHON) scripts/mismatch_share.py
+
+# long records of the model (doc/model.rst), outside CI: the model bench at three corners, its block runs
+# over 20 mismatch samples and at three temperatures, then the records on the model; about 90 minutes at
+# two runs at a time
+.PHONY: model-corners model-blocks model-records
+model-corners: $(VVP) $(GDS) $(MODEL_VVP)
+	signoff sim $(CONFIG) model --corner tt,slow,fast --samples 0 -j 2 --out $(RECORDS)/corners
+
+model-blocks: $(VVP) $(GDS)
+	signoff sim signoff/model_records.toml model_blocks --corner tt --samples 20 -j 2 --out $(RECORDS)/blocks_mismatch
+	signoff sim signoff/model_records.toml model_blocks --corner tt --samples 0 --at temp=0,27,70 -j 2 \
+		--out $(RECORDS)/blocks_temperature
+
+model-records: model-corners model-blocks
+	$(PYTHON) scripts/model_records.py all

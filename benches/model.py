@@ -153,21 +153,24 @@ def model_run(folder, values, name="model", arguments=()):
     return log
 
 
-def supplies():
-    """Plusargs for the model's supply and bias ports at the run's corner."""
-    scale = float(os.environ.get("SIGNOFF_IBIAS_SCALE", "1"))
-    temperature = float(os.environ["SIGNOFF_TEMP"])
-    return [f"+vdd={float(os.environ['SIGNOFF_VDD']):g}", f"+ibias={1e-6 * scale:.9g}",
-            f"+iptat={1e-6 * scale * (temperature + 273.15) / 300.15:.9g}"]
+def supplies(vdd, scale, temperature):
+    """Plusargs for the model's supply and bias ports: ibias scaled, iptat also proportional to absolute
+    temperature."""
+    return [f"+vdd={vdd:g}", f"+ibias={1e-6 * scale:.9g}", f"+iptat={1e-6 * scale * (temperature + 273.15) / 300.15:.9g}"]
 
 
-def model_trim(folder, values):
-    """The model's trim code and f0 from its response after the trim."""
-    log = model_run(folder, values, arguments=supplies() + ["+record=model_response.txt"])
-    code = int(value(log, "code"))
+def model_response(folder, values, corner, name="model", arguments=()):
+    """The model bench at the corner's plusargs: its log, code and recorded response."""
+    log = model_run(folder, values, name, corner + [f"+record={name}_response.txt"] + list(arguments))
     if value(log, "half") != 1:
-        raise BenchError("the model's trim ended with half low")
-    return code, model_measure.model_f0(measure.read_wrdata(str(folder / "model_response.txt")))
+        raise BenchError(f"the model run {name} ended with half low")
+    return log, int(value(log, "code")), measure.read_wrdata(str(folder / f"{name}_response.txt"))
+
+
+def model_trim(folder, values, corner, name="model", arguments=()):
+    """The model's trim code and its f0 from the response to a pulse after the trim."""
+    _, code, response = model_response(folder, values, corner, name, arguments)
+    return code, model_measure.model_f0(response)
 
 
 def main():
@@ -184,7 +187,9 @@ def main():
 
     runs = trim.trim_runs(folder, nodes)
     values, figures = blocks(folder, nodes, runs["state"])
-    code_model, modelled = model_trim(folder, values)
+    corner = supplies(float(os.environ["SIGNOFF_VDD"]), float(os.environ.get("SIGNOFF_IBIAS_SCALE", "1")),
+                      float(os.environ["SIGNOFF_TEMP"]))
+    code_model, modelled = model_trim(folder, values, corner)
 
     for name, number in {**figures, **values}.items():
         print(f"{name} = {number:.6g}")

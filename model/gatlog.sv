@@ -62,7 +62,7 @@ module gatlog #(
   real tuning;
   logic powered;
 
-  always @* begin
+  always_comb begin
     n_ut = slope_factor * (1.0 + slope_factor_drift * (die_temperature - temperature)) *
            boltzmann_over_charge * (die_temperature + 273.15);
     idac = iptat / iptat_nominal * (dac_fixed_current +

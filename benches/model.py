@@ -38,8 +38,10 @@ def path_times(codes=PATH_CODES):
 
 def pwl(changes):
     """A PWL source from zero, up with the supply, then to each (time, high) with real edges."""
-    level = lambda high: "{vdd}" if high else "0"  # noqa: E731
-    points = [(0, "0"), (10e-6, level(changes[0][1]))]
+    def level(high):
+        return "{vdd}" if high else "0"
+
+    points = [(0, "0"), (trim.START_RAMP, level(changes[0][1]))]
     for (_, before), (time, high) in zip(changes, changes[1:]):
         if high != before:
             points += [(time, level(before)), (time + EDGE, level(high))]

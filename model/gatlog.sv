@@ -62,16 +62,14 @@ module gatlog #(
   real tuning;
   logic powered;
 
-  always_comb begin
-    n_ut = slope_factor * (1.0 + slope_factor_drift * (die_temperature - temperature)) *
-           boltzmann_over_charge * (die_temperature + 273.15);
-    idac = iptat / iptat_nominal * (dac_fixed_current +
-           code[0] * dac_bit0_current + code[1] * dac_bit1_current + code[2] * dac_bit2_current +
-           code[3] * dac_bit3_current + code[4] * dac_bit4_current + code[5] * dac_bit5_current +
-           half * dac_half_current);
-    tuning = core_ratio * idac;
-    powered = vdd >= supply_minimum;
-  end
+  assign n_ut = slope_factor * (1.0 + slope_factor_drift * (die_temperature - temperature)) *
+                boltzmann_over_charge * (die_temperature + 273.15);
+  assign idac = iptat / iptat_nominal * (dac_fixed_current +
+                code[0] * dac_bit0_current + code[1] * dac_bit1_current + code[2] * dac_bit2_current +
+                code[3] * dac_bit3_current + code[4] * dac_bit4_current + code[5] * dac_bit5_current +
+                half * dac_half_current);
+  assign tuning = core_ratio * idac;
+  assign powered = vdd >= supply_minimum;
 
   function automatic real now();
     return $realtime * 1e-9;

@@ -107,7 +107,7 @@ mismatch:
 	$(PYTHON) scripts/mismatch_share.py
 
 # long records of the model (doc/model.rst), outside CI: the model bench at three corners, its block runs
-# over 20 mismatch samples and at three temperatures, then the records on the model; about 90 minutes at
+# over 20 mismatch samples and at three temperatures, then the records on the model; about 40 minutes at
 # two runs at a time
 .PHONY: model-corners model-blocks model-records
 model-corners: $(VVP) $(GDS) $(MODEL_VVP)

@@ -6,7 +6,7 @@ module gatlog #(
     // core
     parameter real state_capacitance   = 10e-12,
     parameter real slope_factor        = 1.397,
-    parameter real slope_factor_drift  = 0.0,      // relative change of slope_factor per kelvin
+    parameter real slope_factor_drift  = 1.97e-4,  // relative change of slope_factor per kelvin
     parameter real core_ratio          = 0.0625,   // Itun per unit of idac
     parameter real driver_limit        = 0.15,     // sink of each source driver, share of ibias
     parameter real temperature         = 27.0,     // die temperature in C at time zero

@@ -69,8 +69,8 @@ cmp                                                           output logic    hi
 Parameters
 ----------
 
-Currents are in A, voltages in V, times in s and capacitances in F. The defaults are the tt values of
-the model bench (run of commit 4b54732). Every run of the model bench writes its own set, for its
+Currents are in A, voltages in V, times in s and capacitances in F. The defaults are the values that
+the model bench measured at tt (Results), rounded to four digits. Every run of the model bench writes its own set, for its
 corner and sample, into model_parameters.svh in its run folder.
 
 ===================  =========================================================  ======================  ======================================
@@ -105,9 +105,9 @@ replica_capacitance: the code that the search finds rises with either.
 Model bench
 -----------
 
-The command bench ``model`` (benches/model.py) runs at the corner and sample of signoff. Each of its
-decks places the whole macro first, with every block as transistors, so that every run draws the same
-mismatch as runs A and B of the trim bench. The block runs are:
+The command bench ``model`` (benches/model.py) runs at the corner and sample of signoff. Its trim path
+and filter decks place the whole macro first, with every block as transistors, so that they draw the
+same mismatch as runs A and B of the trim bench. The block runs are:
 
 - **Trim path.** A transient with precharge held high and trim_en high, in which the code is set by
   static sources to 44, 12 and 28 in turn and integrate and ramp_reset follow the timing of the search
@@ -148,7 +148,8 @@ The three corners were run by ``make model-corners``, that is::
 
     signoff sim signoff/gatlog.toml model --corner tt,slow,fast --samples 0 -j 2 --out build/records/corners
 
-on commit 8c8cce1, with the core extracted from its drawn layout (capacitance only) and every other
+as the first step of ``make model-records`` on commit 1275ebc (the working tree differed from it in
+this page only), with the core extracted from its drawn layout (capacitance only) and every other
 block from its schematic. Code and f0_hz are the transistors' (runs A and B), code_model and
 f0_model_hz the model's.
 
@@ -180,13 +181,14 @@ fast    142.51 mV    1.677 mV     0.111 mV       0.296 mV   0.353 V     1334.4 H
 At the fast corner vhi sits below the comparator bench's lowest threshold (0.40 V), so the trip there
 is the one at 0.40 V. The residual is the largest distance of the three ramps from their straight line.
 
-One corner of the bench took 2 minutes 15 seconds at tt with two corners side by side on an otherwise
-idle machine: run A 84 s, run B 3 s, the trim path run 36 s, the comparator run 3 s, the filter run
-7 s and the model in Icarus 3 s. The three corners used 6 minutes 45 seconds of CPU in all.
+One corner of the bench took 2 minutes 23 seconds at tt, with two corners side by side on an
+otherwise idle machine: run A 91 s, run B 2 s, the trim path run 38 s, the comparator run 4 s, the
+filter run 6 s and the model in Icarus 2 s. On commit 8c8cce1 the three corners used 6 minutes
+45 seconds of CPU in all.
 
 The model gives the same code and the same response in Verilator 5.046 as in Icarus. The testbench
-compiled with ``verilator --binary --timing`` and an empty parameter file (tt defaults) at commit
-2fccccf wrote a response record identical, byte for byte, to that of Icarus.
+compiled with ``verilator --binary --timing`` and an empty parameter file (tt defaults) on commit
+1275ebc wrote a response record identical, byte for byte, to that of Icarus.
 
 
 Records
@@ -198,9 +200,12 @@ configuration signoff/model_records.toml) over 20 mismatch samples and at three 
 (``make model-blocks``), and then ``scripts/model_records.py all``, which writes its data into
 build/records/ as CSV files. The model runs two at a time.
 
-The model's records were made by ``python3 scripts/model_records.py all`` on commit 2fccccf, from the
-parameter files of the corner runs above and the block runs below, with every block from its
-schematic but the core, which is extracted. Failures are listed with each record.
+The records below were made by ``make model-records`` on commit 1275ebc (the working tree differed
+from it in this page only), in 40 minutes at two runs at a time. Its last step,
+``scripts/model_records.py all``, uses the parameter files of the corner runs above and of the block
+runs below, in which the core is extracted and every other block is its schematic. An earlier run of
+the same steps on commits 1aa0676 to 2fccccf gave the same records. Failures are listed with each
+record.
 
 f0 against code
 ~~~~~~~~~~~~~~~
@@ -211,15 +216,15 @@ parameters and temperature. From code 0 to 63 it runs from 617.4 to 1579.0 Hz at
 40.5 and 103.5 units give. A step of one code is 2.47 % at code 0 and 0.98 % at code 63 at every corner.
 No run failed.
 
-The transistors' f0 at the fixed code 25 comes from the open_loop bench (``signoff sim
-signoff/gatlog.toml open_loop --corner tt,slow,fast --samples 0``, commit 2fccccf, at each corner's own
-temperature) and from run B at tt, where 25 is the trim code.
+The transistors' f0 at the fixed code 25 comes from the open_loop bench at slow (0 C) and fast (70 C)
+(``signoff sim signoff/gatlog.toml open_loop --corner slow,fast --samples 0``, commit 2fccccf) and
+from run B of the corner run at tt, where 25 is the trim code.
 
 ======  ================  ==========================  =============================
-Corner  Model, code 25    Transistors, BP / LP (Hz)   Model against the mean of both
+Corner  Model, BP / LP    Transistors, BP / LP (Hz)   Geometric means
 ======  ================  ==========================  =============================
 tt      998.5 / 999.0     997.8 / 998.6               +0.06 %
-slow    824.6 / 824.9     822.3 / 827.9               −0.03 %
+slow    824.6 / 824.9     822.3 / 827.9               −0.05 %
 fast    1205.5 / 1206.2   1214.1 / 1203.7             −0.25 %
 ======  ================  ==========================  =============================
 
@@ -227,7 +232,7 @@ Trim over mismatch
 ~~~~~~~~~~~~~~~~~~
 
 The spreads were measured, not assumed: ``benches/model.py blocks`` ran at tt over signoff's 20
-mismatch samples (seeds 1 to 20, ``make model-blocks``, 11.5 minutes at two runs at a time). Each
+mismatch samples (seeds 1 to 20, ``make model-blocks``, about 11.5 minutes at two runs at a time). Each
 sample draws the same mismatch in its trim path and filter runs, because the macro comes first in
 both, so the parameters keep their correlation (0.79 between replica_capacitance and slope_factor,
 which share the tuning master). The comparator's figures come from the comparator bench's deck in the
@@ -236,24 +241,25 @@ same runs, with the comparator's own draw. Samples 7, 8, 16 and 17 stopped in th
 lists under f0_mismatch, so the record uses the other 16. build/records/model_spreads.csv holds every
 sample.
 
-=====================  ===================  ====================================
-Parameter              Sigma over 16        Note
-=====================  ===================  ====================================
-dac cells              1.2 to 1.4 %         almost fully correlated
-target_slope_factor    0.26 %               0.32 mV of vhi − vlo
-replica_capacitance    1.52 %
-slope_factor           1.41 %
-replica_capacitance    0.95 %               the ratio that the trim cannot remove
-over slope_factor
-ramp_offset            1.38 mV              1.1 % of the target
-comparator_offset      0.28 mV              mean 0.38 mV
-comparator_delay       1.6 %
-=====================  ===================  ====================================
+======================  =============  ========================
+Parameter               Sigma over 16  Note
+======================  =============  ========================
+dac cells               1.2 to 1.4 %   correlation 0.73 or more
+target_slope_factor     0.26 %         0.32 mV of vhi − vlo
+replica_capacitance     1.52 %
+slope_factor            1.41 %
+ratio of the two above  0.95 %         not removed by the trim
+ramp_offset             1.38 mV        1.1 % of the target
+comparator_offset       0.28 mV        mean 0.38 mV
+comparator_delay        1.6 %
+======================  =============  ========================
 
-The ramp_offset spread is the offset between the ramp follower and the follower of the low target
-leg, both of which the comparator sees. It is the largest single term, four times the 0.3 % that the
-f0 budget gives each term (architecture, Budgets). The comparator's sigma of 0.28 mV agrees with the
-comparator bench's offset sigma over the same 20 seeds (0.280 mV, gatlog README, Results).
+The ramp_offset spread lies in the ramp's level after a reset against vlo (ramp_start_mv in the
+bench's output: 1.36 mV sigma, correlation 0.99 with ramp_offset), that is in the offset between the
+ramp follower and the follower of the low target leg, whose outputs the comparator compares. It is the largest single term, nearly four times the 0.3 %
+that the f0 budget gives each term (architecture, Budgets). The sigma of the comparator's trip over
+these 16 samples, 0.28 mV, is close to the comparator bench's offset sigma over all 20 seeds
+(0.280 mV, gatlog README, Results).
 
 1000 parameter sets were drawn from a normal distribution with the mean and covariance of the 16
 samples (seed 1) and trimmed one by one in Icarus at tt. All 1000 trimmed, to codes 20 to 29. f0 had
@@ -291,8 +297,8 @@ f0 against temperature
 ~~~~~~~~~~~~~~~~~~~~~~
 
 The drift of the slope factor comes from the filter run at code 32 at tt and 0, 27 and 70 C
-(``signoff sim signoff/model_records.toml model_blocks --corner tt --samples 0 --at temp=0,27,70``,
-commit 8c8cce1): 1110.91, 1105.29 and 1095.80 Hz, which a straight line fits with
+(``signoff sim signoff/model_records.toml model_blocks --corner tt --samples 0 --at temp=0,27,70``):
+1110.91, 1105.29 and 1095.80 Hz, which a straight line fits with
 slope_factor_drift = 1.97e-4 per kelvin, the model's tt default. The model trimmed at 27 C (code 25),
 then moved with iptat to each temperature (build/records/model_temperature.csv).
 
@@ -311,4 +317,6 @@ Temperature  Model, f0 / BP / LP (Hz)         Transistors, f0 / BP / LP
 ===========  ==============================  ===========================
 
 f0 is the worse of the band-pass peak (BP) and the low-pass −90 degree point (LP). The transistors'
-figures come from the open_loop bench at tt (commit 2fccccf) and from run B at 27 C. Model and transistors move by −1.4 % and −1.7 % from 0 to 70 C.
+figures come from the open_loop bench at tt (``signoff sim signoff/gatlog.toml open_loop --corner tt
+--samples 0``, commit 2fccccf) and from run B at 27 C. From 0 to 70 C the model's f0 moves by −1.4 %
+and the transistors' by −1.7 %, and the model stays within 0.3 % of the transistors at both ends.

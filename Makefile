@@ -12,7 +12,7 @@ STEPS := build unit trim-logic lock signoff
 # no __pycache__ beside the sources
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: trim build test unit trim-logic lock signoff crossings clean
+.PHONY: trim build test unit trim-logic flow lock signoff crossings clean
 
 trim: $(VVP) $(GDS)
 	@status=0; \
@@ -32,6 +32,10 @@ unit:
 
 trim-logic:
 	bash tests/trim_logic/run.sh
+
+# the kit's stock flow on the trim logic, routed and timed at slow and fast, in build/flow
+flow:
+	bash flow/run.sh
 
 # the crossings configuration is not run in CI, so CI only checks that it still reads
 lock:

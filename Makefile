@@ -12,7 +12,7 @@ STEPS := build unit trim-logic lock signoff
 # no __pycache__ beside the sources
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: trim build test unit trim-logic flow lock signoff crossings clean
+.PHONY: trim build test unit trim-logic flow logic lock signoff crossings clean
 
 trim: $(VVP) $(GDS)
 	@status=0; \
@@ -36,6 +36,10 @@ trim-logic:
 # the kit's stock flow on the trim logic, routed and timed at slow and fast, in build/flow
 flow:
 	bash flow/run.sh
+
+# the self-checking bench of the trim logic around the model, and the reset test, in build/logic
+logic:
+	bash benches/logic.sh
 
 # the crossings configuration is not run in CI, so CI only checks that it still reads
 lock:

@@ -91,14 +91,17 @@ met a run ends SIGNOFF OPEN, with the misses listed in signoff/pending.
 
 ## Use
 
-On a machine with the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Icarus Verilog, KLayout and
-`signoff`, two commands do all set-up:
+On a machine with the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Icarus Verilog, KLayout,
+OpenROAD-flow-scripts under `$FLOW_HOME` (with Yosys and OpenROAD) and `signoff`, two commands do all
+set-up:
 
 | Command | What it does |
 |---|---|
 | `make` | builds the trim logic and the core's GDS, runs the whole-circuit trim at tt, then prints the code and f0 |
 | `make test` | unit tests of the measurement code, the trim-logic tests in Icarus and ngspice, the lock check and the whole `signoff run` of both configurations, then prints signoff/pending |
 | `make crossings` | the trim, dc_table and comparator benches at the six crossings of the specification's ranges (Crossings of the ranges), about 15 minutes on 5 cores; not part of CI, which only checks that signoff/crossings.toml still reads |
+| `make flow` | the kit's stock OpenROAD flow on the trim logic, routed and timed at the slow and fast Liberty (Trim logic, Flow), about a minute |
+| `make logic` | the self-checking bench of the trim logic around the model and the reset test (Trim logic, Logic bench), about 15 s |
 | `make mismatch` | the design-time study of each device group's share of the f0 spread (Mismatch share of f0), about 100 minutes on 2 cores; not part of CI |
 
 `.ci/run` checks the tools, installs numpy if it is missing, and runs `make test`.
@@ -118,8 +121,9 @@ this machine moves by about a sixth from run to run and comes close to the 30 mi
 | circuits/ | one subcircuit a block, and the top level gatlog.spice |
 | layout/ | the KLayout script of the drawn core and the script of its picture |
 | rtl/ | the trim logic and its d_cosim wrapper |
+| flow/ | the flow script of the trim logic, its OpenROAD-flow-scripts configuration, constraints and timing script |
 | benches/ | ngspice decks and command benches; fixed_code.inc holds the tt trim code, 25 |
-| scripts/ | the measurement code that benches use (measure.py, optable.py, recovery.py), ngrun.py, which runs ngspice for the command benches, and the design-time mismatch study |
+| scripts/ | the measurement code that benches use (measure.py, optable.py, recovery.py, flow_report.py), ngrun.py, which runs ngspice for the command benches, and the design-time mismatch study |
 | signoff/ | the sign-off configurations, the locked limits, the pending list and the configuration of the crossing runs |
 | tests/ | unit tests of measure.py and the trim-logic tests |
-| doc/ | design review, failure notes, dynamic range, mismatch shares, the crossing runs, the recorded attempts and the layout picture |
+| doc/ | design review, failure notes, dynamic range, mismatch shares, the crossing runs, the trim logic, the recorded attempts and the layout picture |

@@ -63,6 +63,13 @@ After b0 is decided, done and half rise and trim_en falls on the same falling ed
 cycles after the release (the figure depends on where in the period the release falls), within the
 16 cycles of the specification. integrate stays low and ramp_reset high from then on.
 
+cmp reaches the code register without a synchroniser. The ramp is held for half a period before the
+falling edge that samples cmp, so the comparator has settled unless the ramp lies within its
+resolution of vhi, where either decision is within the trim's own error. Only the bit under trial
+depends on cmp, and a register left metastable resolves within nanoseconds, long before the DAC
+settles for the next integration. A two-stage synchroniser would add a clock period to every bit
+and gain nothing.
+
 Flow
 ----
 

@@ -22,7 +22,6 @@ EXPONENTIAL = {
     "core_p1a": ("xdut.xcore.p1a", "xdut.vin", "xdut.xcore.s1"),
     "core_p1b": ("xdut.xcore.p1b", "xdut.vdum", "xdut.xcore.s1"),
     "core_n1": ("xdut.xcore.n1", "xdut.v2f", "xdut.xcore.s1"),
-    "core_u1": ("xdut.xcore.u1", "xdut.v1f", "xdut.xcore.s1"),
     "core_r2": ("xdut.xcore.r2", "xdut.v2f", "xdut.xcore.s2"),
     "core_p2": ("xdut.xcore.p2", "xdut.v1f", "xdut.xcore.s2"),
     "core_n2": ("xdut.xcore.n2", "xdut.vdum", "xdut.xcore.s2"),
@@ -34,11 +33,12 @@ EXPONENTIAL = {
     "target_high": ("xdut.xtarget.vhih", "xdut.vhi", "xdut.xtarget.st"),
 }
 
-# nodes that carry Itun: the state and replica capacitors, the copies' drains, the source-driver nodes
-# and the inputs of the positive-term mirrors; the row holds each to 20 pA
+# nodes that carry Itun: the state and replica capacitors, the copies' drains, the source-driver nodes,
+# the positive-term mirrors and the constant-term mirror; the row holds each to 20 pA
 ITUN_NODES = {
     "v1": "xdut.xcore.v1", "v2": "xdut.xcore.v2", "ramp": "xdut.ramp", "rampsw": "xdut.rampsw",
     "d1": "xdut.xcore.d1", "d2": "xdut.xcore.d2", "g1": "xdut.xcore.g1", "g2": "xdut.xcore.g2",
+    "kt": "xdut.xcore.kt", "kd": "xdut.xcore.kd", "ks": "xdut.xcore.ks",
 }
 
 # lines that carry many times Itun, held to 1 % of their own current: the DAC output and the target legs

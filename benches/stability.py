@@ -29,19 +29,11 @@ CUTS = {
     "compressor": (TOP, "vin", ("xcomp", "xcore")),
     "driver1": ("gatlog_core", "e1", "gates"),
     "driver2": ("gatlog_core", "e2", "gates"),
-    "mirror1": ("gatlog_core", "h1", "gates"),
-    "mirror2": ("gatlog_core", "h2", "gates"),
     "regulator": ("gatlog_bias", "xa", "gates"),
     "dummy": ("gatlog_compressor", "vdumh", "gates"),
     "target_low": (TOP, "vlo", ("xtarget",)),
     "target_high": ("gatlog_target", "vhi", "gates"),
 }
-
-# A positive-term mirror drives its state node, and from there the filter's own loops come back to the
-# mirror's input, with a gain of 50 at 180 degrees below f0 at the low input level, which hides the mirror
-# loop. Both state nodes are held at AC ground by a large capacitor while a mirror loop is measured.
-HOLD = {"mirror1": ("xdut.xcore.v1", "xdut.xcore.v2"), "mirror2": ("xdut.xcore.v1", "xdut.xcore.v2")}
-HOLD_FARAD = 1.0
 
 # Operating points. The input DC adds to the internal class-A bias (units of ibias), so the compressor
 # carries 0.05 and 2 times the bias; the same two points take the vlg regulator to the ends of its sink
@@ -54,9 +46,9 @@ HOLD_FARAD = 1.0
 # four minutes in the homotopies, while its own start solved it in about a minute, so it tries that first.
 CONDITIONS = {
     "low": {"level": -0.95, "trim": 0, "reset": 1, "integrate": 0,
-            "loops": ("compressor", "driver1", "driver2", "mirror1", "mirror2", "regulator", "dummy")},
+            "loops": ("compressor", "driver1", "driver2", "regulator", "dummy")},
     "high": {"level": 1.0, "trim": 0, "reset": 1, "integrate": 0,
-             "loops": ("compressor", "driver1", "driver2", "mirror1", "mirror2", "regulator", "dummy")},
+             "loops": ("compressor", "driver1", "driver2", "regulator", "dummy")},
     "free": {"level": 0.0, "trim": 1, "reset": 0, "integrate": 1, "loops": ("target_low",),
              "start": {"xdut.ramp": "{vdd}"}},
     "crep": {"level": 0.0, "trim": 1, "reset": 1, "integrate": 0, "loops": ("target_low", "target_high"),
@@ -306,33 +298,6 @@ def nodesets(text):
     return "\n".join(lines) + "\n"
 
 
-def injections(loops):
-    """Capacitors that hold nodes for some loops, the control lines that inject at each cut in turn and
-    gather the vectors into one plot, and the names of those vectors."""
-    held = sorted({node for loop in loops for node in HOLD.get(loop, ())})
-    holders = "".join(f"chold{index} {node} 0 1e-18\n" for index, node in enumerate(held))
-    runs, gather, columns = "", "", []
-    for number, loop in enumerate(loops):
-        voltage, current = 2 * number + 1, 2 * number + 2
-        names = [f"chold{held.index(node)}" for node in HOLD.get(loop, ())]
-        runs += "".join(f"alter {name} = {HOLD_FARAD:g}\n" for name in names)
-        runs += f"""alter @vp_{loop}[acmag] = 1
-ac {SWEEP}
-let {loop}_vd = v({loop}_drive)
-let {loop}_vl = v({loop}_load)
-alter @vp_{loop}[acmag] = 0
-alter @ip_{loop}[acmag] = 1
-ac {SWEEP}
-let {loop}_ip = i(vp_{loop})
-alter @ip_{loop}[acmag] = 0
-"""
-        runs += "".join(f"alter {name} = 1e-18\n" for name in names)
-        gather += (f"let {loop}_vd = ac{voltage}.{loop}_vd\nlet {loop}_vl = ac{voltage}.{loop}_vl\n"
-                   f"let {loop}_ip = ac{current}.{loop}_ip\n")
-        columns += [f"{loop}_vd", f"{loop}_vl", f"{loop}_ip"]
-    return holders, runs + f"setplot ac{2 * len(loops)}\n" + gather, columns
-
-
 def deck(condition, netlist, start=None, guess=""):
     setting = CONDITIONS[condition]
     probes_text, top_ports, nets = probe_netlist(netlist, (ROOT / "circuits" / f"{TOP}.spice").read_text(), CUTS)
@@ -343,7 +308,23 @@ def deck(condition, netlist, start=None, guess=""):
     probes = "".join(f"vp_{loop} {loop}_load {loop}_drive dc 0 ac 0\nip_{loop} 0 {loop}_load dc 0 ac 0\n"
                      for loop in CUTS)
 
-    holders, runs, columns = injections(setting["loops"])
+    runs, gather, columns = "", "", []
+    for number, loop in enumerate(setting["loops"]):
+        voltage, current = 2 * number + 1, 2 * number + 2
+        runs += f"""alter @vp_{loop}[acmag] = 1
+ac {SWEEP}
+let {loop}_vd = v({loop}_drive)
+let {loop}_vl = v({loop}_load)
+alter @vp_{loop}[acmag] = 0
+alter @ip_{loop}[acmag] = 1
+ac {SWEEP}
+let {loop}_ip = i(vp_{loop})
+alter @ip_{loop}[acmag] = 0
+"""
+        gather += (f"let {loop}_vd = ac{voltage}.{loop}_vd\nlet {loop}_vl = ac{voltage}.{loop}_vl\n"
+                   f"let {loop}_ip = ac{current}.{loop}_ip\n")
+        columns += [f"{loop}_vd", f"{loop}_vl", f"{loop}_ip"]
+    runs += f"setplot ac{2 * len(setting['loops'])}\n" + gather
     measures = "\n".join(f"let {name} = {probe}" for name, probe in PROBES.items())
     text = f"""* stability at operating point {condition}
 .include "{os.environ['SIGNOFF_HEADER']}"
@@ -361,7 +342,7 @@ vint integrate 0 {{vdd*{setting['integrate']}}}
 vrr ramp_reset 0 {{vdd*{setting['reset']}}}
 vten trim_en 0 {{vdd*{setting['trim']}}}
 vpre precharge 0 0
-{probes}{holders}
+{probes}
 .control
 set num_threads=1
 optran 1 1 1 20u 10m 0

@@ -201,9 +201,7 @@ def static_deck(name, code, half, state, temperature=None, analysis=AC):
 {nodeset}{STEADY}{BENCH}{elements}
 * At 0 C Newton reaches the settled state but some node keeps moving by a few uV between iterations,
 * so with the default 1 uV the operating point fell back to a latch; the result is held to the transient.
-* Where Newton still misses, gmin and source stepping restart from zero and found the latch too, so the
-* fallback is the pseudo-transient, which starts from the nodesets.
-.option vntol=1e-5 gminsteps=0 srcsteps=0
+.option vntol=1e-5
 {code_sources(code, half)}vpre precharge 0 0
 .control
 {start}op

@@ -1,10 +1,10 @@
 * gatlog: self-calibrating log-domain biquad, band-pass and low-pass current outputs
 .subckt gatlog vdd vss ibias iptat in bp lp code5 code4 code3 code2 code1 code0 half integrate ramp_reset trim_en precharge cmp
 
-xbias vdd vss ibias iptat vbnl vbp vbpd vcg vlg icmp vbn gatlog_bias
+xbias vdd vss ibias iptat vbnl vbp vbpd vcg vlg icmp gatlog_bias
 xcomp vdd vss in vin vdum vpre vlg vbp vbnl vcg gatlog_compressor
 xora vdd vss in vin vbp vbnl vcg gatlog_ora
-xcore vdd vss vin vdum vpre precharge v1f v2f idac rampsw ramp rampf vlohi vlo vbnl vlg vbn gatlog_core
+xcore vdd vss vin vdum vpre precharge v1f v2f idac rampsw ramp rampf vlohi vlo vbnl gatlog_core
 xexbp vdd vss bp v1f vlg vbp vcg gatlog_expander
 xexlp vdd vss lp v2f vlg vbp vcg gatlog_expander
 xdac vdd vss code5 code4 code3 code2 code1 code0 half vbpd idac gatlog_dac

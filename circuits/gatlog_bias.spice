@@ -1,5 +1,5 @@
 * gatlog bias: ibias mirrors, log-domain ground vlg and the gate lines of every block
-.subckt gatlog_bias vdd vss ibias iptat vbnl vbp vbpd vcg vlg icmp vbn
+.subckt gatlog_bias vdd vss ibias iptat vbnl vbp vbpd vcg vlg icmp
 
 * ibias diode, 1 uA, over a cascode diode: the vbp copy below sees the diode's own drain voltage
 xnck ibias ibias vbn vss sg13_lv_nmos w=20u l=4u ng=5 ; five 0.2 uA units of 4u/4u
@@ -24,7 +24,7 @@ xnd nd vtn vss vss sg13_lv_nmos w=2u l=25u ; one unit, 50 nA
 xpd vbpd vbpd vdd vdd sg13_lv_pmos w=273u l=25u ng=91 ; 91 units share it, so tt trims near code 23; ratios by finger count only
 
 * vlg: flipped follower, cascoded on both sides so that the signal currents of compressor and expanders
-* move vlg by microvolts only; a moving vlg reaches the core through vdum and vin
+* move vlg by microvolts only; a moving vlg reaches the core through vdum and mixes the two outputs
 xpr vr vbp vdd vdd sg13_lv_pmos w=4u l=4u ; 0.2 uA
 xnr vr vr vss vss sg13_lv_nmos w=1u l=6u ; strong inversion, vr about 0.55 V
 xpa pa vbp vdd vdd sg13_lv_pmos w=4u l=4u ; 0.2 uA through the follower

@@ -348,3 +348,61 @@ Larger mirrors widened the split
   Four times the gate area on the core's pMOS mirrors cut the spread of the low-pass bias by a
   quarter, but moved the band-pass peak up by 3.4 % and the low-pass point by 1 %, because the
   larger gate capacitance on g2 adds to the delay of the V1 term (f0 under mismatch, attempt 1).
+
+Third attempt on the dynamic range
+----------------------------------
+
+The notes below were met in the third attempt on the dynamic range (Dynamic range, attempt 3), which
+was withdrawn. Each fix is in that attempt's commit, not in the present circuits.
+
+Filtered follower loads
+  The noise of the vbnl line moved v1f and v2f together through the loads of the state followers,
+  a fifth of the output noise. A filter on the loads' gate line, an off 0.5u/2u nMOS as the resistor
+  (on while precharge is high) and 2 pF, has an off resistance of 0.3 GOhm at the fast corner, 0.1
+  TOhm at tt and 30 TOhm at the slow corner, against the 1 TOhm that the configuration's rshunt puts
+  on every node. At the slow corner the filtered line fell towards ground, the followers lost their
+  current and the pairs kept 152 mV of drain voltage, against 305 mV before (dc_table on the
+  schematic); at tt the line sat 10 % low. A resistor low enough to hold the line at every corner
+  puts the filter's corner inside the band, where its own noise exceeds the line's. The filter was
+  taken out, and the loads copied vbn, the ibias diode, at 0.2 uA, which leaves out the vbp diode,
+  its feed and the vbnl mirror.
+
+Mirror loop at the low input level
+  The thick-oxide mirrors were held by a follower from their input node g to their gate h, which
+  closes a loop of two poles. At the low input level the node-2 mirror carries about 20 times Itun,
+  and its loop had -4 degrees at tt on the schematic. The second pole is the source of the pair's
+  cascode, and both poles move with the term current, so four vbnl units in the follower instead of
+  two left it at -7 degrees. 0.15 pF on g1 and g2 set the ratio of the two poles, and the mirror
+  loops kept 70 degrees or more at every corner on the extracted core.
+
+Mirror node leakage at the fast corner
+  With a 1u/4u level follower the mirror input g1 sat at 1.16 V at the fast corner, where the drains
+  of the rescue devices and of the positive cascodes on g1 tunnelled 25 pA in all, over the 20 pA
+  row. A 4u/1u follower had 0.1 V less VGS, put g1 at 1.05 V and left 10 pA on g1 of the extracted
+  core, and the positive cascodes still kept 0.17 V at the slow corner.
+
+f0 after trim under 1 kHz
+  With the thick-oxide mirrors, the constant term and the larger followers on the state nodes, the
+  core ran 1.1 % slower at the same code than before, and the tt trim gave 986.4 Hz at the band-pass
+  peak. 0.9 % more Crep left tt at code 25 and moved the slow and fast trims to the next code, 1006.9
+  and 1017.9 Hz, with the fast drift run at 1035.3 Hz, because Crep alone decides the code. The state
+  plates were made 1.1 % smaller instead, which kept the codes at 25, 39 and 13 and gave 997.3 and
+  1007.7 Hz at tt on the extracted core.
+
+Mirror loops read through the filter
+  Cut at h1 or h2, the loop gain of a thick-oxide mirror also held the filter's own loops, which run
+  from the mirror's output through the state node and the core back to its input. At the low input
+  level the node-2 mirror loop read -58 at DC and began at 180 degrees, so no margin could be taken.
+  While a mirror loop was measured, both state nodes were held at AC ground by 1 F, so that its own
+  loop alone was read.
+
+Second operating point at 0 C
+  With the thick-oxide mirrors in the core, Newton missed from the settled state at tt and 0 C in
+  the drift and open_loop benches, also when started from the solution itself. A bisection with
+  0.1 TOhm shunts found the node that would not settle to 10 uV: cmp, which the disabled comparator
+  holds at ground. gmin and source stepping then found a latched state once (both expanders at
+  34 pA) and once another solution whose biases were within 1 % of the settled ones while f0 read
+  1016.2 Hz against 990.0 Hz (open_loop, tt, 0 C). The static decks then skipped gmin and source
+  stepping, so a miss went to the pseudo-transient from the nodesets, which gave the settled state
+  in both benches. The present benches still take gmin and source stepping first, and their 1 %
+  comparison with the transient would not tell that second solution from the settled one.

@@ -4,23 +4,21 @@ import pya
 
 OUT = "build/gds/gatlog_core.gds"
 
-# devices: name kind (n, p, or N and P for thick oxide) w l fingers, then drain gate source (n body vss, p body vdd), top bottom (c),
+# devices: name kind (n, p, or N for a thick-oxide nMOS) w l fingers, then drain gate source (n body vss, p body vdd), top bottom (c),
 # or the nets of a subcircuit in port order; w is the total and fingers are as drawn
 DEVICES = """
-xc1a c 57.05 57.7 1 v1 vlg
-xc1b c 57.05 57.7 1 v1 vlg
-xc2a c 50.3 57.7 1 v2 vlg
-xc2b c 50.3 57.7 1 v2 vlg
-xcra c 58.5 57.7 1 ramp vlg
-xcrb c 58.5 57.7 1 ramp vlg
-xcd1 c 7 7 1 d1 vlg
-xcd2 c 7 7 1 d2 vlg
-xcg1 c 10 10 1 g1 vlg
-xcg2 c 10 10 1 g2 vlg
+xc1a c 57.7 57.7 1 v1 vss
+xc1b c 57.7 57.7 1 v1 vss
+xc2a c 50.94 57.7 1 v2 vss
+xc2b c 50.94 57.7 1 v2 vss
+xcra c 58.5 57.7 1 ramp vss
+xcrb c 58.5 57.7 1 ramp vss
+xcd1 c 7 7 1 d1 vss
+xcd2 c 7 7 1 d2 vss
 xcff c 60 13 1 v1f v2
 
-xf1 follower vdd vss v1 v1f vcp vbn
-xf2 follower vdd vss v2 v2f vcp vbn
+xf1 follower vdd vss v1 v1f vcp vbnl
+xf2 follower vdd vss v2 v2f vcp vbnl
 xfr level vdd vss ramp rampf vcp vbnl
 xfl level vdd vss vlohi vlo vcp vbnl
 
@@ -28,14 +26,12 @@ xr1 n 40 5 8 r1 v1f s1
 xp1a n 40 5 8 p1a vin s1
 xp1b n 40 5 8 p1b vdum s1
 xn1 n 40 5 8 n1 v2f s1
-xu1 n 40 5 8 u1 v1f s1
 xkr1 n 6 3 2 d1 v1 r1
 xkp1a n 6 6 2 g1 v1 p1a
 xkp1b n 6 6 2 g1 v1 p1b
 xqp1a n 3 3 1 g1 vdum p1a
 xqp1b n 3 3 1 g1 vdum p1b
 xkn1 n 6 3 2 v1 v1 n1
-xku1 n 6 3 2 v1 v1 u1
 
 xr2 n 40 5 8 r2 v2f s2
 xp2 n 40 5 8 p2 v1f s2
@@ -45,14 +41,14 @@ xkp2 n 6 6 2 g2 v2 p2
 xqp2 n 3 3 1 g2 vdum p2
 xkn2 n 6 3 2 v2 v2 n2
 
-xmd1 P 12 8 2 g1 h1 vdd
-xmo1 P 12 8 2 v1 h1 vdd
-xmf1 n 4 1 1 vdd g1 h1
-xml1 n 8 8 2 h1 vbnl vss
-xmd2 P 12 8 2 g2 h2 vdd
-xmo2 P 12 8 2 v2 h2 vdd
-xmf2 n 4 1 1 vdd g2 h2
-xml2 n 8 8 2 h2 vbnl vss
+xmd1 p 3 8 1 m1 g1 vdd
+xmc1 p 3 3 1 g1 vcp m1
+xmo1 p 3 8 1 o1 g1 vdd
+xmk1 p 3 3 1 v1 vcp o1
+xmd2 p 3 8 1 m2 g2 vdd
+xmc2 p 3 3 1 g2 vcp m2
+xmo2 p 3 8 1 o2 g2 vdd
+xmk2 p 3 3 1 v2 vcp o2
 
 xfd1 n 0.15 4 1 vdd d1 e1
 xle1 n 20 8 5 e1 vbnl vss
@@ -71,6 +67,20 @@ xtmk n 192 3 64 idac idac tmd
 xtm1 N 48 10 16 tmd tmd tm1
 xtm2 N 48 10 16 tm1 tmd tm2
 xtm3 N 48 10 16 tm2 tmd vss
+xts1 n 1 10 1 ks kd ts1
+xts2 n 1 10 1 ts1 kd ts2
+xts3 n 1 10 1 ts2 kd ts3
+xts4 n 1 10 1 ts3 kd ts4
+xts5 n 1 10 1 ts4 kd ts5
+xts6 n 1 10 1 ts5 kd vss
+xkts N 12 3 4 v1 kt ks
+xtd1 n 1 10 1 kd kd td1
+xtd2 n 1 10 1 td1 kd td2
+xtd3 n 1 10 1 td2 kd td3
+xtd4 n 1 10 1 td3 kd td4
+xtd5 n 1 10 1 td4 kd td5
+xtd6 n 1 10 1 td5 kd vss
+xktd N 12 3 4 kt kt kd
 xtp1 N 3 10 1 kp tmd tp1
 xtp2 N 3 10 1 tp1 tmd tp2
 xtp3 N 3 10 1 tp2 tmd vss
@@ -84,6 +94,8 @@ xpc2 copy pc2 pm vdd
 xkc2 p 3 3 1 d2 vcp pc2
 xpc3 copy pc3 pm vdd
 xkc3 p 3 3 1 rampsw vcp pc3
+xpc4 copy pc4 pm vdd
+xkc4 p 3 3 1 kt vcp pc4
 
 xpb p 1 20 1 vcp vcp vdd
 xnb n 4 8 1 vcp vbnl vss
@@ -114,13 +126,13 @@ xc1 p 3 10 1 c1 g s
 xc2 p 3 10 1 c2 g c1
 xc3 p 3 10 1 d g c2
 """),
-    "follower": ("vdd vss in out vcp vbn", """
-xboot p 6 20 1 boot vcp vdd
+    "follower": ("vdd vss in out vcp vbnl", """
+xboot p 2 20 1 boot vcp vdd
 xlift p 2 1 1 vss in boot
-xa n 0.6 1.5 1 boot in fa
-xb n 0.6 1.5 1 fa in fb
-xc n 0.6 1.5 1 fb in out
-xload n 4 4 1 out vbn vss
+xa n 0.3 3 1 boot in fa
+xb n 0.3 3 1 fa in fb
+xc n 0.3 3 1 fb in out
+xload n 4 8 1 out vbnl vss
 """),
     "level": ("vdd vss in out vcp vbnl", """
 xboot p 2 20 1 boot vcp vdd
@@ -132,7 +144,7 @@ xload n 4 8 1 out vbnl vss
 """),
 }
 
-PORTS = "vdd vss vin vdum vpre precharge v1f v2f idac rampsw ramp rampf vlohi vlo vbnl vlg vbn".split()
+PORTS = "vdd vss vin vdum vpre precharge v1f v2f idac rampsw ramp rampf vlohi vlo vbnl".split()
 
 
 def parse(text, prefix="", ports=None):
@@ -155,7 +167,7 @@ devices = parse(DEVICES)
 
 # rows, bottom to top; name*k draws k fingers of that device, ~name a shorted dummy finger of its size
 FOLLOWERS = ("xf1", "xfr", "xf2", "xfl")
-COPIES = ("xpm", "xpc1", "xpc2", "xpc3")
+COPIES = ("xpm", "xpc1", "xpc2", "xpc3", "xpc4")
 
 
 def interleave(groups, units):
@@ -174,18 +186,16 @@ def centroid(pairs, cascodes):
 
 
 ROWS = [
-    ("thick", "N", "xtm1 xtm2 xtm3 xtp1 xtp2 xtp3".split()),
+    ("thick", "N", "xtm1 xtm2 xtm3 xtp1 xtp2 xtp3 xktd xkts".split()),
     ("tuning", "n", "xtmk xktp".split()),
     ("copies", "p", ["~xpm.xa1"] + interleave(COPIES, "xa1 xb1 xc1 xa2 xb2 xc2 xa3 xb3 xc3".split()) + ["~xpm.xa1"]),
     ("diodes", "n", ["~xf1.xa"] + interleave(FOLLOWERS, "xload xa xb xc".split()) + ["~xf1.xa"]),
-    ("misc", "n", "xs1a xs1b xs1c xs2a xs2b xs2c xni xmf1 xml1 xmf2 xml2 xfd1 xle1 xsd1 xsd1b xsd1c xsl1 xfd2 "
-     "xle2 xsd2 xsd2b xsd2c xsl2 xnb".split()),
-    ("mirrors", "p", "xs1ap xs1bp xs2ap xs2bp".split() + interleave(FOLLOWERS, ["xlift", "xboot"])
-     + "xkpm xkc1 xkc2 xkc3 xpb xpi".split()),
-    ("thick mirrors", "P", ["~xmd1", "xmd1*1", "xmo1*2", "xmd1*1", "xmd2*1", "xmo2*2", "xmd2*1", "~xmd1"]),
+    ("misc", "n", "xs1a xs1b xs1c xs2a xs2b xs2c xni xts1 xts2 xts3 xts4 xts5 xts6 xtd1 xtd2 xtd3 xtd4 xtd5 "
+     "xtd6 xfd1 xle1 xsd1 xsd1b xsd1c xsl1 xfd2 xle2 xsd2 xsd2b xsd2c xsl2 xnb".split()),
+    ("mirrors", "p", "xmk1 xs1ap xs1bp xs2ap xs2bp xmk2".split() + interleave(FOLLOWERS, ["xlift", "xboot"])
+     + "xmd1 xmc1 xmo1 xmd2 xmc2 xmo2 xkpm xkc1 xkc2 xkc3 xkc4 xpb xpi".split()),
     ("node2", "n", centroid(["xr2", "xp2", "xn2"], ["xkr2", "xkp2", "xqp2", "xkn2"])),
-    ("node1", "n", centroid(["xr1", "xp1a", "xp1b", "xn1", "xu1"],
-                            ["xkr1", "xkp1a", "xkp1b", "xqp1a", "xqp1b", "xkn1", "xku1"])),
+    ("node1", "n", centroid(["xr1", "xp1a", "xp1b", "xn1"], ["xkr1", "xkp1a", "xkp1b", "xqp1a", "xqp1b", "xkn1"])),
 ]
 
 # cap array: rows of plates from the top, d a dummy tied to vss
@@ -208,7 +218,7 @@ QUIET_SPACE = 0.8  # about a third of the coupling of a plain track
 FAN_PITCH = 24.0  # TopMetal2 lines over the rows
 
 # state, replica, reference and follower nets get wider spacing in the channels and between trunks
-QUIET = set("v1 v2 ramp vlohi d1 d2 g1 g2 s1 s2 v1f v2f rampf vlo pm0 pc1 pc2 pc3 rampsw "
+QUIET = set("v1 v2 ramp vlohi d1 d2 g1 g2 s1 s2 v1f v2f rampf vlo pm0 pc1 pc2 pc3 pc4 rampsw kt "
             "xf1.fa xf2.fa xfr.fa xfl.fa xf1.boot xf2.boot xfr.boot xfl.boot".split())
 
 ly = pya.Layout()
@@ -222,7 +232,7 @@ def layer(number, purpose=0):
 
 
 ACTIV, POLY, METAL1, METAL2, METAL3, METAL4, METAL5 = (layer(n) for n in (1, 5, 8, 10, 30, 50, 67))
-TOPMETAL1, TOPMETAL2, NWELL, THICK_OXIDE = layer(126), layer(134), layer(31), layer(44)
+TOPMETAL1, TOPMETAL2, NWELL = layer(126), layer(134), layer(31)
 METAL4_PIN = layer(50, 2)
 
 pcells = {}
@@ -267,13 +277,13 @@ def slot_device(slot):
 
 
 def slot_nets(slot, kind):
-    return [{"n": "vss", "N": "vss", "p": "vdd", "P": "vdd"}[kind]] * 3 if slot.startswith("~") else slot_device(slot)[1]["nets"]
+    return [{"n": "vss", "N": "vss", "p": "vdd"}[kind]] * 3 if slot.startswith("~") else slot_device(slot)[1]["nets"]
 
 
 # one MOS: the kit's PCell draws neither a gate contact nor straps between fingers, so the gates get a
 # poly strap below with a contact on the left, the sources a Metal1 bar below and the drains one above
 def draw_mos(kind, w, l, fingers, nets, x, y):
-    cell = pcell({"n": "nmos", "N": "nmosHV", "p": "pmos", "P": "pmosHV"}[kind], w=um(w), l=um(l), ng=str(fingers))
+    cell = pcell({"n": "nmos", "N": "nmosHV", "p": "pmos"}[kind], w=um(w), l=um(l), ng=str(fingers))
     place(cell, x, y)
     strips = boxes(cell, METAL1)
     gates = boxes(cell, POLY)
@@ -303,11 +313,6 @@ def draw_mos(kind, w, l, fingers, nets, x, y):
              (x + sources[0].center().x, source_bar + 0.15, source),
              (x + drains[0].center().x, drain_bar + 0.15, drain)]
     extent = pya.DBox(x - 0.65, source_bar, x + max(strips[-1].right, gates[-1].right), drain_bar + 0.3)
-    # the thick-oxide layer reaches 0.62 um past the active of a pmosHV, so the ring keeps its distance
-    # from that layer, not from the metal
-    thick = pya.Region(cell.begin_shapes_rec(THICK_OXIDE)).bbox().to_dtype(ly.dbu)
-    if not thick.empty():
-        extent += thick.moved(x, y)
     return stubs, extent
 
 
@@ -330,9 +335,7 @@ for row_name, kind, slots in ROWS:
     for slot in slots:
         for net in slot_nets(slot, kind):
             rows_of_net.setdefault(net, set()).add(row_name)
-cap_nets = {net for name in devices if devices[name]["kind"] == "c" for net in devices[name]["nets"]}
-for net in cap_nets:
-    rows_of_net.setdefault(net, set())
+cap_nets = {devices[name]["nets"][0] for name in devices if devices[name]["kind"] == "c"}
 global_nets = sorted(net for net, rows in rows_of_net.items() if len(rows) > 1 or net in PORTS or net in cap_nets)
 global_nets = [net for net in global_nets if net != "vss"] + ["vss"]
 trunk_x, cursor = {}, -1.5
@@ -346,9 +349,8 @@ trunk_ys = {net: [] for net in global_nets}
 y = 0.0
 row_boxes = []
 for row_name, kind, slots in ROWS:
-    well = kind in "pP"
-    ring_net = "vdd" if well else "vss"
-    ring_width = 1.0 if well else 0.5  # an ntap1 under 1 um breaks NBL.a
+    ring_net = "vdd" if kind == "p" else "vss"
+    ring_width = 1.0 if kind == "p" else 0.5  # an ntap1 under 1 um breaks NBL.a
     row_nets = []
     for slot in slots:
         for net in slot_nets(slot, kind):
@@ -380,13 +382,13 @@ for row_name, kind, slots in ROWS:
     inner = extents.enlarged(RING_CLEAR, RING_CLEAR)
     inner = pya.DBox(inner.left, ring_bottom + ring_width, inner.right, inner.top)
     outer = inner.enlarged(ring_width, ring_width)
-    tap = "ntap1" if well else "ptap1"
+    tap = "ntap1" if kind == "p" else "ptap1"
     side = inner.height()
     place(pcell(tap, w=um(outer.width()), l=um(ring_width)), outer.left, outer.bottom)
     place(pcell(tap, w=um(outer.width()), l=um(ring_width)), outer.left, inner.top)
     place(pcell(tap, w=um(ring_width), l=um(side)), outer.left, inner.bottom)
     place(pcell(tap, w=um(ring_width), l=um(side)), inner.right, inner.bottom)
-    metal_edge = 0.08 if well else 0.14
+    metal_edge = 0.08 if kind == "p" else 0.14
     metal = outer.enlarged(-metal_edge, -metal_edge)
     for edge in (pya.DBox(metal.left, metal.bottom, metal.right, inner.bottom - metal_edge),
                  pya.DBox(metal.left, inner.top + metal_edge, metal.right, metal.top),
@@ -396,9 +398,9 @@ for row_name, kind, slots in ROWS:
     tap_x, tap_y = outer.left + ring_width / 2, outer.bottom + ring_width / 2
     via("Metal1", "Metal2", tap_x, tap_y)
     stubs.append((tap_x, tap_y, ring_net))
-    if well:
-        nwell = outer.enlarged(0.3, 0.3)
-        box(NWELL, nwell.left, nwell.bottom, nwell.right, nwell.top)
+    if kind == "p":
+        well = outer.enlarged(0.3, 0.3)
+        box(NWELL, well.left, well.bottom, well.right, well.top)
 
     # channel: one Metal3 track a net, Metal2 stubs up to the terminals
     for net in row_nets:
@@ -417,11 +419,10 @@ for row_name, kind, slots in ROWS:
     y = outer.top + ROW_GAP + 0.3
 
 # cap array right of the short upper rows and above the long lower ones: one Metal5 sheet under the
-# bottom plates (vlg, the sheet's net), top plates out on TopMetal1 stubs to TopMetal2 lines in the gaps above and below
+# bottom plates (vss), top plates out on TopMetal1 stubs to TopMetal2 lines in the gaps above and below
 # the active plates. Every stretch of the sheet outside the MIM must stay under 30 um, or the deck asks
 # for a slit (Slt.c.M5).
 BESIDE = 4
-SHEET = "vlg"
 plate = devices["xc1a"]["l"]
 widest = max(devices[name]["w"] for name in " ".join(PLATES).split() if name != "d")
 pitch = widest + PLATE_GAP
@@ -431,7 +432,7 @@ sheet_margin = 6.0
 gap_nets = [[devices[name]["nets"][0] for name in PLATES[1].split() if name != "d"],
             [devices[name]["nets"][0] for name in PLATES[2].split() if name != "d"]]
 gap_height = [4.0 + LINE_PITCH * len(nets) for nets in gap_nets]
-small_zone = 60.0
+small_zone = 26.0
 row_y = {}
 y_cursor = base_y + small_zone + sheet_margin + 4.0
 for index in (3, 2, 1, 0):
@@ -461,7 +462,7 @@ for row_index, names in enumerate(PLATES):
         place(pcell("cmim", w=um(width), l=um(plate)), px, py)
         center_x = px + width / 2
         if name == "d":
-            # dummy top plates go to the sheet through TopVia1, outside the MIM
+            # dummy top plates go to vss on the sheet through TopVia1, outside the MIM
             if row_index in (0, 3):
                 edge_y = py + plate - 0.5 if row_index == 0 else py + 0.5
                 tap_y = py + plate + 3.0 if row_index == 0 else py - 3.0
@@ -492,20 +493,20 @@ for row_index, names in enumerate(PLATES):
 # small caps in the corner under the array
 in_array = " ".join(PLATES).split()
 small_caps = [name for name, device in devices.items() if device["kind"] == "c" and name not in in_array]
-on_sheet = [name for name in small_caps if devices[name]["nets"][1] == SHEET]
-for index, name in enumerate(on_sheet):
+grounded = [name for name in small_caps if devices[name]["nets"][1] == "vss"]
+for index, name in enumerate(grounded):
     device = devices[name]
     net = device["nets"][0]
-    line_y = base_y + 10.0 + 13.0 * index
+    line_y = base_y + 10.0 + 12.0 * index
     cap_x = array_x + 4.0
     box(METAL5, cap_x - 0.6, line_y - device["l"] / 2 - 0.6, cap_x + device["w"] + 0.6, sheet.bottom + 1.0)
     place(pcell("cmim", w=um(device["w"]), l=um(device["l"])), cap_x, line_y - device["l"] / 2)
     box(TOPMETAL1, cap_x - 4.0, line_y - 1.0, cap_x + 0.5, line_y + 1.0)
     line(net, line_y, cap_x - 3.5)
 
-# any other cap gets a Metal5 island of its own, right of those on the sheet; the island taps out
-# below the MIM and the top plate to the left, each on a TopMetal2 line clear of the caps on the sheet
-for name in (name for name in small_caps if name not in on_sheet):
+# a floating cap gets a Metal5 island of its own, right of the grounded ones; the island taps out
+# below the MIM and the top plate to the left, each on a TopMetal2 line clear of the grounded caps
+for name in (name for name in small_caps if name not in grounded):
     device = devices[name]
     top_net, bottom_net = device["nets"]
     cap_x, cap_y = array_x + 20.0, base_y + 6.5
@@ -516,10 +517,10 @@ for name in (name for name in small_caps if name not in on_sheet):
     box(TOPMETAL1, cap_x - 4.0, cap_y + device["l"] - 3.0, cap_x + 0.5, cap_y + device["l"] - 1.0)
     line(top_net, cap_y + device["l"] - 2.0, cap_x - 3.5)
 
-# the sheet taps out on a TopMetal2 line, which crosses the other trunks
-sheet_x, sheet_y = sheet.left + 3.0, sheet.bottom + 2.0
-via("Metal5", "TopMetal1", sheet_x, sheet_y)
-line(SHEET, sheet_y, sheet_x)
+vss_y = sheet.bottom + 2.0
+box(METAL4, trunk_x["vss"] - 0.1, vss_y - 0.1, array_x - 3.0, vss_y + 0.1)
+via("Metal4", "Metal5", array_x - 3.0, vss_y)
+trunk_ys["vss"].append(vss_y)
 
 # trunks and port labels
 for net in global_nets:

@@ -23,12 +23,12 @@ FIGURES = ("f0_hz", "f0_bp_hz", "f0_lp_hz", "bias_bp_ua", "bias_lp_ua")
 
 # instance paths are CELL/INSTANCE, or CELL/INSTANCE/DEVICE inside a subcircuit of the same file
 CORE_PAIRS = ["xr1", "xp1a", "xp1b", "xn1", "xr2", "xp2", "xn2"]
-CORE_CASCODES = ["xkr1", "xkp1a", "xkp1b", "xqp1a", "xqp1b", "xkn1", "xku1", "xkr2", "xkp2", "xqp2", "xkn2"]
+CORE_CASCODES = ["xkr1", "xkp1a", "xkp1b", "xqp1a", "xqp1b", "xkn1", "xkr2", "xkp2", "xqp2", "xkn2"]
 CORE_FOLLOWERS = ["xf1/*", "xf2/*", "xfr/*", "xfl/*"]
-CORE_MIRRORS = ["xmd1", "xmo1", "xmf1", "xml1", "xmd2", "xmo2", "xmf2", "xml2"]
-CORE_CONSTANT = ["xu1"]
+CORE_MIRRORS = ["xmd1", "xmc1", "xmo1", "xmk1", "xmd2", "xmc2", "xmo2", "xmk2"]
+CORE_CONSTANT = ["xts[1-6]", "xtd[1-6]", "xkts", "xktd", "xkt2"]
 CORE_DRIVERS = ["xfd[12]", "xle[12]", "xsd[12]", "xsd[12][bc]", "xsl[12]"]
-CORE_TUNING = ["xpm/*", "xpc[1-3]/*", "xkpm", "xkc[1-3]", "xtmk", "xtm[1-3]", "xtp[1-3]", "xktp"]
+CORE_TUNING = ["xpm/*", "xpc[1-4]/*", "xkpm", "xkc[1-4]", "xtmk", "xtm[1-3]", "xtp[1-3]", "xktp"]
 BIAS_REFERENCE = ["xntk", "xnt", "xndk", "xnd", "xpd"]
 
 

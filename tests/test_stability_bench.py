@@ -203,27 +203,6 @@ class LoopGainTest(unittest.TestCase):
             stability.loop_gain([1j, 2j], [1j], [0.5j, 0.5j])
 
 
-class InjectionTest(unittest.TestCase):
-    def test_state_nodes_held_only_around_a_mirror_loop(self):
-        holders, runs, columns = stability.injections(["driver1", "mirror1", "driver2"])
-        self.assertEqual(holders, "chold0 xdut.xcore.v1 0 1e-18\nchold1 xdut.xcore.v2 0 1e-18\n")
-        lines = runs.splitlines()
-        held = [index for index, line in enumerate(lines) if line in ("alter chold0 = 1", "alter chold1 = 1")]
-        freed = [index for index, line in enumerate(lines) if line in ("alter chold0 = 1e-18", "alter chold1 = 1e-18")]
-        start, end = lines.index("alter @vp_mirror1[acmag] = 1"), lines.index("alter @ip_mirror1[acmag] = 0")
-        self.assertEqual(len(held), 2)
-        self.assertEqual(len(freed), 2)
-        self.assertTrue(lines.index("alter @ip_driver1[acmag] = 0") < min(held) and max(held) < start)
-        self.assertTrue(end < min(freed) and max(freed) < lines.index("alter @vp_driver2[acmag] = 1"))
-        self.assertIn("setplot ac6", lines)
-        self.assertEqual(columns[3:6], ["mirror1_vd", "mirror1_vl", "mirror1_ip"])
-
-    def test_no_holders_without_a_mirror_loop(self):
-        holders, runs, _ = stability.injections(["compressor", "driver1"])
-        self.assertEqual(holders, "")
-        self.assertNotIn("chold", runs)
-
-
 class LeastTest(unittest.TestCase):
     def test_least_in_both_orders(self):
         figures = {("compressor", "low"): 92.0, ("compressor", "high"): 48.0, ("dummy", "low"): 61.0}

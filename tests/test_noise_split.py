@@ -45,7 +45,7 @@ class BandPowerTest(unittest.TestCase):
 
 class RawTest(unittest.TestCase):
     def test_devices_and_their_shares(self):
-        names, matrix = noise_split.read_raw(CASES / "three_points.raw")
+        names, matrix = noise_split.read_raw(CASES / "three_points_raw.txt")
         powers, total = noise_split.device_powers(names, matrix)
         self.assertEqual(sorted(powers), ["n.xdut.xa.nsg13_lv_nmos", "rb"])
         self.assertAlmostEqual(total / (25e-18 * 9900), 1.0, delta=1e-9)
@@ -53,12 +53,12 @@ class RawTest(unittest.TestCase):
         self.assertAlmostEqual(powers["rb"] / total, 0.64, delta=1e-9)
 
     def test_garbled_files_fail(self):
-        for name in ("word.raw", "short.raw", "complex.raw", "missing.raw"):
+        for name in ("word_raw.txt", "short_raw.txt", "complex_raw.txt", "missing_raw.txt"):
             with self.subTest(name=name), self.assertRaises(noise_split.SplitError):
                 noise_split.read_raw(CASES / name)
 
     def test_device_missing_from_the_sum_fails(self):
-        names, matrix = noise_split.read_raw(CASES / "three_points.raw")
+        names, matrix = noise_split.read_raw(CASES / "three_points_raw.txt")
         kept = [index for index, name in enumerate(names) if name != "onoise_rb"]
         with self.assertRaises(noise_split.SplitError):
             noise_split.device_powers([names[index] for index in kept], matrix[:, kept])

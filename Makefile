@@ -98,6 +98,18 @@ test:
 clean:
 	rm -rf build
 
+# the datasheet's curves, outside CI: plot-data runs the trim and thd benches at the three corners and
+# the noise bench at tt into build/plots; plots draws doc/datasheet_*.png from those runs and from the
+# model's records (make model-records)
+.PHONY: plot-data plots
+plot-data: $(VVP) $(GDS)
+	signoff sim $(CONFIG) trim --corner tt,slow,fast --samples 0 --out build/plots/trim $(if $(CORES),-j $(CORES))
+	signoff sim $(CONFIG) thd --corner tt,slow,fast --samples 0 --out build/plots/thd $(if $(CORES),-j $(CORES))
+	signoff sim $(CONFIG) noise --corner tt --samples 0 --out build/plots/noise
+
+plots:
+	$(PYTHON) scripts/plot_datasheet.py
+
 # drawn core, and the committed picture of it in doc
 .PHONY: gds
 gds: $(GDS)

@@ -9,6 +9,7 @@ import argparse
 import concurrent.futures
 import csv
 import math
+import os
 import re
 import shutil
 import subprocess
@@ -24,11 +25,12 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import measure  # noqa: E402
 import model  # noqa: E402
 import model_measure  # noqa: E402
+import trim  # noqa: E402
 from ngrun import BenchError  # noqa: E402
 
 RECORDS = ROOT / "build" / "records"
 WORK = RECORDS / "work"
-JOBS = 2
+JOBS = int(os.environ.get("MODEL_RECORD_JOBS", "2"))
 CORNERS = ("tt", "slow", "fast")
 SAMPLES = 1000
 SEED = 1
@@ -200,16 +202,20 @@ def record_mismatch():
     vdd, scale, temperature = corners()["tt"]
     supply = model.supplies(vdd, scale, temperature)
     drawn = draws(samples, SAMPLES, SEED)
+    fixed = trim.fixed_code((ROOT / "benches" / "fixed_code.inc").read_text())
     results = parallel([(trim_job, (f"mismatch_{index}", {**values, "temperature": temperature}, supply, (), False))
                         for index, values in enumerate(drawn)])
+    untrimmed = parallel([(trim_job, (f"mismatch_{index}_fixed", {**values, "temperature": temperature}, supply,
+                                      (f"+code={fixed}",), False))
+                          for index, values in enumerate(drawn)])
     rows, f0_values = [], []
-    for index, result in enumerate(results):
-        if report(f"sample {index}", result):
-            rows.append([index, result[0], f"{result[1]:.6g}"])
+    for index, (result, before) in enumerate(zip(results, untrimmed)):
+        first = [index, result[0], f"{result[1]:.6g}"] if report(f"sample {index}", result) else [index, "failed", "failed"]
+        last = [f"{before[1]:.6g}"] if report(f"sample {index} at code {fixed}", before) else ["failed"]
+        rows.append(first + last)
+        if first[1] != "failed":
             f0_values.append(result[1])
-        else:
-            rows.append([index, "failed", "failed"])
-    write_csv("model_mismatch.csv", ["sample", "code", "f0_hz"], rows)
+    write_csv("model_mismatch.csv", ["sample", "code", "f0_hz", "f0_untrimmed_hz"], rows)
     f0_values = np.array(f0_values)
     outside = np.count_nonzero((f0_values < WINDOW[0]) | (f0_values > WINDOW[1]))
     print(f"f0 over {len(f0_values)} of {SAMPLES} samples: mean {f0_values.mean():.2f} Hz, sigma "

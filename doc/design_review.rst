@@ -52,7 +52,9 @@ marked pending has not been made.
        follower in the core, so neither device sits at its own VGS (as a plain diode the high side
        had 0.8 UT of drain voltage at the fast corner). It has its own reference current, which
        trim_en switches off.
-     - Model bench block runs (target voltage against the core's n UT ln 64), pending.
+     - Model bench trim-path run, vhi − vlo as the comparator sees it: 125.19 mV at tt, 114.25 mV
+       at slow and 142.51 mV at fast on the extracted core, with the model's trimmed f0 within
+       0.92 % of the transistors at every corner (Real-number model, Results).
    * - R4
      - The comparator gate loads Crep alone (+0.5 to +1.9 % on f0), and an off reset switch leaks
        24 to 128 pA into the ramp at the fast corner (+1.3 to +7 %).
@@ -100,7 +102,8 @@ marked pending has not been made.
      - The DAC unit is set by the finger count of the DAC reference diode so that tt trims near
        code 23. Benches that run at a fixed code take it from one include file
        (benches/fixed_code.inc), which holds 25, the code that the trim bench finds at tt.
-     - Crossing runs, pending.
+     - Crossing runs (Crossings of the ranges): codes 14 to 38 at the six crossings, f0 971.0 to
+       1010.4 Hz on the extracted core.
    * - R9
      - From a cold start V2 can settle near 17 mV, because the positive mirror cannot overpower
        the sink with S2 on its lower rail. The operating point of a filter run may land there.
@@ -124,7 +127,9 @@ marked pending has not been made.
      - Binding row not expected to be met
      - None in the circuit. The limit is kept, and attempts to reach it go to the topology. The
        analysis and the first recorded attempt are kept in Dynamic range.
-     - Noise bench: 46.9 dB at tt (unmet, first recorded attempt).
+     - Noise bench: 46.9 dB at tt on the extracted core (unmet). Three attempts are recorded, the
+       best at 51.0 dB (Dynamic range, attempt 3, withdrawn), and the limit sits at the floor of
+       the form.
    * - R12
      - A DAC unit of 0.5 nA is not 16 core LSBs. Code 27 ran 2.2 % below nominal and code 63
        reached only 1.50 times nominal.
@@ -141,7 +146,8 @@ marked pending has not been made.
        of the temperature range (Design failures, CI run time).
      - Run A at tt with the extracted core took 211 s on one thread beside 327 s for the deck
        before the change. The whole CI run in a fresh clone of commit 7f6b1f6 took 25.6 minutes
-       on 8 cores.
+       on 8 cores, and that of commit e943174, with the model, logic and flow benches, 19.0
+       minutes on a faster machine.
 
 Second review
 -------------

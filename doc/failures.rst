@@ -288,7 +288,9 @@ CI run time
   trims at its run's temperature and keeps the code at the other end, and row f0_drift runs it at
   0 and 70 C, so the row holds the worse of the two directions with one trim a run. The recovery
   transient has a 20 us step limit (10 us before), which moved recover_ms by about 0.01 ms or less
-  at every corner. The CI run of commit 7f6b1f6 took 25.6 minutes (README, Results).
+  at every corner. The CI run of commit 7f6b1f6 took 25.6 minutes (README, Results). The CI run of commit
+  e943174, which adds the model, logic and flow benches and two planted faults, took 19.0 minutes,
+  on a machine where one trim at tt took about 1.5 minutes on one thread instead of 3.5.
 
 Operating point at 0 C
   Newton reached the settled state but some node kept moving by a few uV between iterations, so

@@ -269,6 +269,15 @@ outside 950 to 1050 Hz (build/records/model_mismatch.csv). Without quantisation 
 trip less ramp_offset). The trim bench's six mismatch samples at tt gave 969.4 to 1018.8 Hz on
 transistors (gatlog README, Results).
 
+The same 1000 parameter sets were also run at the fixed code 25 without the search (column
+f0_untrimmed_hz, ``MODEL_RECORD_JOBS=8 scripts/model_records.py mismatch`` on commit e943174 with
+the parameter files above, 11 minutes at eight runs at a time; the trimmed column came out as
+before). At code 25 f0 had a mean of 996.3 Hz and a sigma of 18.3 Hz (1.84 %), from 938.6 to
+1054.8 Hz, and no run failed. At one corner the trim therefore hardly narrows the spread: the
+slope factor and the DAC cells that it removes are about as large as the replica-to-core ratio
+and the trip level that it adds. The trim bench's samples at tt on transistors lay at 975.6 to
+1027.1 Hz at code 25 (1.8 % sigma over 6).
+
 THD against amplitude
 ~~~~~~~~~~~~~~~~~~~~~
 

@@ -31,6 +31,11 @@ def pyplot():
     return plt
 
 
+def plain_numbers():
+    from matplotlib.ticker import FormatStrFormatter
+    return FormatStrFormatter("%g")
+
+
 def read_csv(path, columns):
     """Rows of a record as dictionaries, with the named columns as floats."""
     if not path.is_file():
@@ -109,6 +114,8 @@ def noise(plt, sources, out):
     axis.axvspan(100, 10e3, color="0.92")
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("low-pass output noise (pA/√Hz)")
+    axis.yaxis.set_major_formatter(plain_numbers())
+    axis.yaxis.set_minor_formatter(plain_numbers())
     axis.grid(True, which="both", linewidth=0.3)
     save(plt, figure, out)
 
@@ -159,9 +166,10 @@ def mismatch(plt, sources, out):
     records = sources.records
     rows = read_csv(records / "model_mismatch.csv", ("f0_hz", "f0_untrimmed_hz"))
     figure, axis = plt.subplots(figsize=SIZE)
-    bins = np.arange(700, 1300, 5)
-    axis.hist([row["f0_untrimmed_hz"] for row in rows], bins=bins, color="0.6", label="before trim (code 25)")
-    axis.hist([row["f0_hz"] for row in rows], bins=bins, color="black", label="after trim")
+    bins = np.arange(900, 1100.1, 4)
+    axis.hist([row["f0_untrimmed_hz"] for row in rows], bins=bins, color="0.7", label="before trim (code 25)")
+    axis.hist([row["f0_hz"] for row in rows], bins=bins, histtype="step", color="black", linewidth=1.2,
+              label="after trim")
     axis.axvspan(950, 1050, color="tab:green", alpha=0.12)
     axis.set_xlabel("f0 (Hz)")
     axis.set_ylabel(f"samples of {len(rows)}")

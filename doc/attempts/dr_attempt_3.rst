@@ -148,26 +148,26 @@ Every run below is ``signoff sim signoff/gatlog.toml BENCH --corner CORNER --sam
 674c971 on the extracted core with the other blocks' schematics, except the drawn-core configuration
 (``signoff sim signoff/gatlog_core.toml trim``) and the mismatch runs, which name their samples.
 
-=================================================  ==========  ==============  ==============  ==============  ==================
-Figure                                             Bench       tt              slow            fast            Limit
-=================================================  ==========  ==============  ==============  ==============  ==================
-f0 after trim, worse of band-pass and low-pass     trim        1007.7 Hz       993.85 Hz       1011.7 Hz       950 to 1050 Hz
-band-pass peak / low-pass -90 degrees              trim        997.3 / 1007.7  993.9 / 1005.7  1002.6 / 1011.7
-q_bp                                               trim        0.953           0.947           0.992
-trim code                                          trim        25              39              13
-clock cycles to the frozen code                    trim        14.489          14.489          14.489          at most 16
-supply current                                     trim        9.60 uA         8.14 uA         11.05 uA        at most 20 uA at tt
-f0 after trim, drawn-core configuration            trim        1007.7 Hz       993.85 Hz       1011.7 Hz       950 to 1050 Hz
-THD, 500 nA peak at 200 Hz                         thd         0.466 %         0.560 %         0.542 %         at most 1 %
-least phase margin                                 stability   59.7 deg        59.3 deg        58.4 deg        at least 45 deg
-settling after the supply ramp                     startup     2.14 ms         2.75 ms         2.16 ms         at most 5 ms
-recovery after the full-scale tones                recovery    0.71 ms         0.91 ms         0.59 ms         at most 5 ms
-f0 trimmed at one end, kept at the other (worse)   drift       1012.8 Hz       983.3 Hz        1029.2 Hz       950 to 1050 Hz
-least drain voltage of the exponential devices     dc_table    10.05 UT        13.48 UT        5.22 UT         at least 5 UT
-largest leakage into an Itun node                  dc_table    4.76 pA         2.15 pA         14.71 pA        at most 20 pA
-largest line leakage                               dc_table    0.042 %         0.018 %         0.186 %         at most 1 %
-f0 at the fixed code, 0 C / 70 C                   open_loop   1012.8 / 991.3  820.3 / 811.7   1218.3 / 1223.3 reported
-=================================================  ==========  ==============  ==============  ==============  ==================
+=================================================  ==========  ================  ================  ================  ==================
+Figure                                             Bench       tt                slow              fast              Limit
+=================================================  ==========  ================  ================  ================  ==================
+f0 after trim, worse of band-pass and low-pass     trim        1007.7 Hz         993.85 Hz         1011.7 Hz         950 to 1050 Hz
+band-pass peak / low-pass -90 degrees              trim        997.3 / 1007.7    993.9 / 1005.7    1002.6 / 1011.7
+q_bp                                               trim        0.953             0.947             0.992
+trim code                                          trim        25                39                13
+clock cycles to the frozen code                    trim        14.489            14.489            14.489            at most 16
+supply current                                     trim        9.60 uA           8.14 uA           11.05 uA          at most 20 uA at tt
+f0 after trim, drawn-core configuration            trim        1007.7 Hz         993.85 Hz         1011.7 Hz         950 to 1050 Hz
+THD, 500 nA peak at 200 Hz                         thd         0.466 %           0.560 %           0.542 %           at most 1 %
+least phase margin                                 stability   59.7 deg          59.3 deg          58.4 deg          at least 45 deg
+settling after the supply ramp                     startup     2.14 ms           2.75 ms           2.16 ms           at most 5 ms
+recovery after the full-scale tones                recovery    0.71 ms           0.91 ms           0.59 ms           at most 5 ms
+f0 trimmed at one end, kept at the other (worse)   drift       1012.8 Hz         983.3 Hz          1029.2 Hz         950 to 1050 Hz
+least drain voltage of the exponential devices     dc_table    10.05 UT          13.48 UT          5.22 UT           at least 5 UT
+largest leakage into an Itun node                  dc_table    4.76 pA           2.15 pA           14.71 pA          at most 20 pA
+largest line leakage                               dc_table    0.042 %           0.018 %           0.186 %           at most 1 %
+f0 at the fixed code, 0 C / 70 C                   open_loop   1012.8 / 991.3    820.3 / 811.7     1218.3 / 1223.3   reported
+=================================================  ==========  ================  ================  ================  ==================
 
 The least phase margin is that of the vlg regulator at every corner (76.3 to 81.2 degrees before),
 whose output now carries the state capacitors' bottom plate; the new mirror loops keep 70 degrees or
@@ -176,23 +176,23 @@ of 0.53, 0.66 and 0.41 %, and 67.1, 67.9 and 63.6 degrees (README, Results).
 
 Under mismatch, at tt, the same commit gave:
 
-=============================================================  ==============================================
-Run                                                            Result
-=============================================================  ==============================================
-``trim --samples 3``                                           1023.3 and 989.9 Hz; sample 3 stops in run A at
-                                                               the 10 % check, low-pass expander at 0.872 uA
-``drift --samples 6`` (row f0_drift_mismatch)                  8 of 12 runs at 971.2 to 1018.2 Hz; samples 3
-                                                               and 4 stop at the 10 % check (low-pass 0.856
-                                                               uA, band-pass 1.116 uA), at both temperatures
-``drift --samples 6 --seed 2``                                 all 12 runs pass the check, at 941.9 to 1032.3
-                                                               Hz; sample 20002 trimmed at 0 C and kept at
-                                                               70 C is under 950 Hz
-the circuit before the attempt, ``drift --samples 6 --seed 2``  8 of 12 runs stop: six at the 10 % check
-                                                               (low-pass 0.836 to 1.122 uA), one at the
-                                                               operating-point comparison and one with the
-                                                               band-pass expander latched at zero; the
-                                                               others at 982.6 to 1049.2 Hz
-=============================================================  ==============================================
+================================================================  ==============================================
+Run                                                               Result
+================================================================  ==============================================
+``trim --samples 3``                                              1023.3 and 989.9 Hz; sample 3 stops in run A at
+                                                                  the 10 % check, low-pass expander at 0.872 uA
+``drift --samples 6`` (row f0_drift_mismatch)                     8 of 12 runs at 971.2 to 1018.2 Hz; samples 3
+                                                                  and 4 stop at the 10 % check (low-pass 0.856
+                                                                  uA, band-pass 1.116 uA), at both temperatures
+``drift --samples 6 --seed 2``                                    all 12 runs pass the check, at 941.9 to 1032.3
+                                                                  Hz; sample 20002 trimmed at 0 C and kept at
+                                                                  70 C is under 950 Hz
+the circuit before the attempt, ``drift --samples 6 --seed 2``    8 of 12 runs stop: six at the 10 % check
+                                                                  (low-pass 0.836 to 1.122 uA), one at the
+                                                                  operating-point comparison and one with the
+                                                                  band-pass expander latched at zero; the
+                                                                  others at 982.6 to 1049.2 Hz
+================================================================  ==============================================
 
 A variant with mirrors of four times the area (24u/16u) kept all three trim samples inside the check
 (982.9 to 1032.2 Hz) and stopped one of six drift samples (band-pass 1.130 uA at 0 C). Its extraction

@@ -7,7 +7,8 @@ operational transresistance amplifier (ORA), filtered by a gate-driven state-spa
 capacitors, and expanded at each output by a class-A expander biased at 1 uA. At start-up a successive
 approximation sets the tuning current so that a replica integrator, charged for one period of the
 1.511 kHz bench clock, reaches the gate difference n·UT·ln64 of a weak-inversion pair, which puts the
-centre at ln64/(2πT) independently of capacitance, slope factor and temperature.
+centre at ln64/(2πT) independently of capacitance, slope factor and temperature. Its datasheet is
+doc/datasheet.rst, and its chip-level view is the real-number model model/gatlog.sv.
 
 Every block is a hand-written SPICE subcircuit at transistor level on the kit's thin-oxide sg13_lv
 devices, with thick-oxide sg13_hv nMOS where a weak-inversion diode must keep its drain voltage at
@@ -32,13 +33,16 @@ after the freeze; the rest of the circuit runs on ibias.
 
 ## Results
 
-Every figure below was made by the whole `bash .ci/run` in a fresh clone of commit 7f6b1f6 (both
-configurations of `make signoff`, side by side, on 8 cores). In both configurations the core is
-simulated from its extracted layout (capacitance only) and every other block from its schematic.
+The datasheet (doc/datasheet.rst) describes gatlog for its users: ports, operating conditions, the
+trim sequence, every figure at each corner and the main curves. Every figure below was made by the
+whole `bash .ci/run` in a fresh clone of commit e943174 (both configurations of `make signoff`, side
+by side, on 8 cores). In both configurations the core is simulated from its extracted layout
+(capacitance only) and every other block from its schematic; the model row compares the real-number
+model with that circuit, and the logic rows come from the RTL and its routed netlist.
 signoff/gatlog_core.toml ended SIGNOFF PASS, and signoff/gatlog.toml ended SIGNOFF OPEN with every
-failing row on signoff/pending; each caught its planted fault. "tt", "slow" and "fast" are the corners of the specification (tt
-1.2 V 27 C; ss 1.1 V 0 C with wcs passives and ibias x0.9; ff 1.3 V 70 C with bcs passives and
-ibias x1.1). The same benches run one at a time with
+failing row on signoff/pending; each planted fault was caught. "tt", "slow" and "fast" are the corners
+of the specification (tt 1.2 V 27 C; ss 1.1 V 0 C with wcs passives and ibias x0.9; ff 1.3 V 70 C
+with bcs passives and ibias x1.1). The same benches run one at a time with
 `signoff sim signoff/gatlog.toml BENCH --corner CORNER`.
 
 | Figure | Bench | tt | slow | fast | Limit |
@@ -63,6 +67,10 @@ ibias x1.1). The same benches run one at a time with
 | largest leakage into an Itun node (pA) | dc_table | 4.8 | 2.1 | 17.8 | at most 20 (own row) |
 | largest leakage into the DAC output or a target leg (% of its current) | dc_table | 0.04 | 0.02 | 0.19 | at most 1 (own row) |
 | comparator offset sigma, 20 samples (mV) | comparator | 0.280 | | | reported |
+| f0 of the real-number model against the transistors, magnitude (%) | model | 0.075 | 0.058 | 0.918 | at most 3 |
+| trim code of the model / of the transistors | model | 25 / 25 | 39 / 39 | 13 / 13 | |
+| failed checks of the logic bench / unknown outputs of the reset test | logic | 0 / 0 | | | none |
+| routing violations / worst slack at the slow and fast Liberty with a 5 % derate (ns) | flow | 0 / 0.304 / 0.128 | | | none / at least 0 |
 
 The core as drawn passes DRC with the kit's KLayout deck and matches its schematic in LVS (Magic and
 netgen). Its configuration signoff/gatlog_core.toml holds the drawn core to f0 after trim at every
@@ -70,16 +78,20 @@ corner, with the other blocks from their schematics. The picture of the layout i
 doc/gatlog_core_layout.png, made by `make doc/gatlog_core_layout.png`.
 
 f0 after trim is met at every corner, and so are the stability, start-up, THD, supply, saturation,
-leakage, drift and recovery rows, the drift on every mismatch sample too. A 1.2 pF lead capacitor
-from v1f into node 2 brought the band-pass peak and the low-pass -90 degree point within 0.4 % of
-each other at every corner, where they were 4 % apart (Design review, finding 2). Under mismatch 17
-of 18 samples lie inside the window, and slow sample 3 stops at the 10 % check on the expander
-biases, whose low-pass figure is 7.6 % high at the fast corner even without mismatch (f0 under
-mismatch, attempts 1 to 3). Run A of tt sample 4 stopped with a timestep too small at its 3 us step
-limit and ran to the end when run again at 2 us, which the bench does by itself. The THD stretch of
-0.5 % is missed at tt and slow since the lead capacitor went in. The crossings of the
+leakage, drift, recovery, model, logic and flow rows, the drift on every mismatch sample too. Under
+mismatch 17 of 18 samples lie inside the window, and slow sample 3 stops at the 10 % check on the
+expander biases, whose low-pass figure is 7.6 % high at the fast corner even without mismatch (f0
+under mismatch, attempts 1 to 3). The dynamic range misses its limit by 8.1 dB. The limit sits at the
+floor of this form, and three recorded attempts reached at best 51.0 dB (Dynamic range, attempt 3,
+withdrawn because two of six drift samples then stopped at the bias check), so the row stays printed
+as unmet with its figure. The THD stretch of 0.5 % is missed at tt and slow. The crossings of the
 specification's ranges are in Crossings of the ranges. The misses, with their causes, are listed in
 signoff/pending, which `make test` prints.
+
+The real-number model (model/gatlog.sv, Real-number model) takes its parameters from block runs of
+the transistor circuit at each corner and finds the transistors' trim code at every corner. The trim
+logic (Trim logic) passes its self-checking bench around the model at every ideal code and after clock
+stops and resets mid-trim, and the kit's stock OpenROAD flow routes it with 97 cells and no violation.
 
 ## Sign-off
 
@@ -103,16 +115,20 @@ set-up:
 | `make flow` | the kit's stock OpenROAD flow on the trim logic, routed and timed at the slow and fast Liberty (Trim logic, Flow), about a minute |
 | `make logic` | the self-checking bench of the trim logic around the model and the reset test (Trim logic, Logic bench), about 15 s |
 | `make mismatch` | the design-time study of each device group's share of the f0 spread (Mismatch share of f0), about 100 minutes on 2 cores; not part of CI |
+| `make model-records` | the model bench at the three corners, its block runs over 20 mismatch samples and three temperatures, then the model's records (f0 against code, a 1000-sample trim, THD against amplitude, f0 against temperature) into build/records; outside CI |
+| `make plot-data plots` | the trim, thd and noise benches into build/plots, then the datasheet's curves doc/datasheet_*.png from those runs and the model's records; outside CI |
 
-`.ci/run` checks the tools, installs numpy if it is missing, and runs `make test`.
+`.ci/run` checks the tools (OpenROAD-flow-scripts with its ihp-sg13g2 platform, Yosys and OpenROAD among
+them), installs numpy and matplotlib with pip where they are missing, and runs `make test`.
 
-Run times on this machine: one whole-circuit trim with the extracted core takes about 3.5 minutes
-on one thread, and up to 5 minutes with every core busy. The whole `bash .ci/run` in a fresh clone of commit 7f6b1f6 took 25.6
-minutes on 8 cores, 25.0 of them in the sign-off step, with both configurations running side by
-side. signoff/gatlog.toml runs 21 whole-circuit trims and 18 drift runs of one trim each
-(Design failures, CI run time). The same work took 24.9, 26.8 and 29.4 minutes in three later
-clean-clone runs of commits that changed only documents and the mismatch study, so the run time on
-this machine moves by about a sixth from run to run and comes close to the 30 minutes asked.
+Run times on this machine: one whole-circuit trim with the extracted core takes about 1.5 minutes
+on one thread on an otherwise idle machine (run A 74 s at tt). The whole `bash .ci/run` in a fresh
+clone of commit e943174 took 19.0 minutes on 8 cores, 18.2 of them in the sign-off step, with both
+configurations running side by side. signoff/gatlog.toml runs 21 whole-circuit trims, 18 drift runs
+of one trim each and three model benches of one trim and three block runs each, and its planted
+faults add one trim and one logic bench (Design failures, CI run time). Earlier clean-clone runs of
+the same trim and drift benches took 24.9 to 29.4 minutes, when one trim took about 3.5 minutes, so
+the run time follows the speed of the machine closely.
 
 ## Layout of the project
 
@@ -121,9 +137,10 @@ this machine moves by about a sixth from run to run and comes close to the 30 mi
 | circuits/ | one subcircuit a block, and the top level gatlog.spice |
 | layout/ | the KLayout script of the drawn core and the script of its picture |
 | rtl/ | the trim logic and its d_cosim wrapper |
+| model/ | the real-number SystemVerilog model of the macro |
 | flow/ | the flow script of the trim logic, its OpenROAD-flow-scripts configuration, constraints and timing script |
-| benches/ | ngspice decks and command benches; fixed_code.inc holds the tt trim code, 25 |
-| scripts/ | the measurement code that benches use (measure.py, optable.py, recovery.py, flow_report.py), ngrun.py, which runs ngspice for the command benches, and the design-time mismatch study |
-| signoff/ | the sign-off configurations, the locked limits, the pending list and the configuration of the crossing runs |
-| tests/ | unit tests of measure.py and the trim-logic tests |
-| doc/ | design review, failure notes, dynamic range, mismatch shares, the crossing runs, the trim logic, the recorded attempts and the layout picture |
+| benches/ | ngspice decks, command benches and the SystemVerilog testbenches of the model and the logic; fixed_code.inc holds the tt trim code, 25 |
+| scripts/ | the measurement code that benches use (measure.py, optable.py, recovery.py, model_measure.py, flow_report.py), ngrun.py, which runs ngspice for the command benches, the model's records, the datasheet's plots, the noise split and the design-time mismatch study |
+| signoff/ | the sign-off configurations, the locked limits, the pending list and the configurations of the crossing runs and the model's records |
+| tests/ | unit tests of the measurement code, the benches' decisions, the model and the plots, the trim-logic tests, and the planted faults |
+| doc/ | the datasheet and its curves, the real-number model, the trim logic, design review, failure notes, dynamic range, mismatch shares, the crossing runs, the recorded attempts and the layout picture |

@@ -39,43 +39,43 @@ class RouteViolationsTest(unittest.TestCase):
 
 class CornerSlackTest(unittest.TestCase):
     def test_routed_log(self):
-        text = case("timing_fast.log")
+        text = case("timing_fast.txt")
         self.assertEqual(flow.worst_slack(text, "max"), 330.2702)
         self.assertEqual(flow.worst_slack(text, "min"), 0.1277)
         self.assertEqual(flow.corner_slack(text), 0.1277)
 
     def test_worse_check_wins_in_both_orders(self):
-        self.assertEqual(flow.corner_slack(case("timing_setup_worse.log")), -0.512)
-        self.assertEqual(flow.corner_slack(case("timing_hold_worse.log")), -0.04)
+        self.assertEqual(flow.corner_slack(case("timing_setup_worse.txt")), -0.512)
+        self.assertEqual(flow.corner_slack(case("timing_hold_worse.txt")), -0.04)
 
     def test_unconstrained_fails(self):
         with self.assertRaises(flow.ReportError):
-            flow.corner_slack(case("timing_unconstrained.log"))
+            flow.corner_slack(case("timing_unconstrained.txt"))
 
     def test_missing_hold_fails(self):
         with self.assertRaises(flow.ReportError):
-            flow.corner_slack(case("timing_no_hold.log"))
+            flow.corner_slack(case("timing_no_hold.txt"))
 
     def test_garbled_number_fails(self):
         with self.assertRaises(flow.ReportError):
-            flow.corner_slack(case("timing_garbled.log"))
+            flow.corner_slack(case("timing_garbled.txt"))
 
     def test_repeated_line_fails(self):
-        text = case("timing_fast.log") + "worst slack min 5.0000\n"
+        text = case("timing_fast.txt") + "worst slack min 5.0000\n"
         with self.assertRaises(flow.ReportError):
             flow.corner_slack(text)
 
 
 class RuleViolationsTest(unittest.TestCase):
     def test_none(self):
-        self.assertEqual(flow.rule_violations(case("timing_fast.log")), 0)
+        self.assertEqual(flow.rule_violations(case("timing_fast.txt")), 0)
 
     def test_each_violator_counts(self):
-        self.assertEqual(flow.rule_violations(case("timing_violators.log")), 2)
+        self.assertEqual(flow.rule_violations(case("timing_violators.txt")), 2)
 
     def test_missing_section_fails(self):
         with self.assertRaises(flow.ReportError):
-            flow.rule_violations(case("timing_no_rules.log"))
+            flow.rule_violations(case("timing_no_rules.txt"))
 
 
 class DerateTest(unittest.TestCase):
@@ -93,11 +93,11 @@ class DerateTest(unittest.TestCase):
 
 class DesignSizeTest(unittest.TestCase):
     def test_fill_left_out(self):
-        self.assertEqual(flow.design_size(case("timing_fast.log")), (97, 1383.0))
+        self.assertEqual(flow.design_size(case("timing_fast.txt")), (97, 1383.0))
 
     def test_missing_report_fails(self):
         with self.assertRaises(flow.ReportError):
-            flow.design_size(case("timing_fast.log").replace("Design area", "Area"))
+            flow.design_size(case("timing_fast.txt").replace("Design area", "Area"))
 
 
 class MainTest(unittest.TestCase):
@@ -110,27 +110,27 @@ class MainTest(unittest.TestCase):
         return status, dict(line.split(" = ") for line in out.getvalue().splitlines())
 
     def test_corners_keep_their_logs(self):
-        status, figures = self.run_main("timing_setup_worse.log", "timing_hold_worse.log")
+        status, figures = self.run_main("timing_setup_worse.txt", "timing_hold_worse.txt")
         self.assertEqual(status, 0)
         self.assertEqual(float(figures["slack_slow_ns"]), -0.512)
         self.assertEqual(float(figures["slack_fast_ns"]), -0.04)
-        status, figures = self.run_main("timing_hold_worse.log", "timing_setup_worse.log")
+        status, figures = self.run_main("timing_hold_worse.txt", "timing_setup_worse.txt")
         self.assertEqual(float(figures["slack_slow_ns"]), -0.04)
         self.assertEqual(float(figures["slack_fast_ns"]), -0.512)
 
     def test_violations_add_up(self):
-        status, figures = self.run_main("timing_violators.log", "timing_fast.log", route="route_violations.json")
+        status, figures = self.run_main("timing_violators.txt", "timing_fast.txt", route="route_violations.json")
         self.assertEqual(status, 0)
         self.assertEqual(int(figures["violations"]), 8)
         self.assertEqual(int(figures["cells"]), 97)
 
     def test_missing_file_fails(self):
-        status, figures = self.run_main("timing_fast.log", "no_such.log")
+        status, figures = self.run_main("timing_fast.txt", "no_such.txt")
         self.assertEqual(status, 1)
         self.assertEqual(figures, {})
 
     def test_missing_derate_fails(self):
-        status, figures = self.run_main("timing_fast.log", "timing_fast.log", sdc="no_derate.sdc")
+        status, figures = self.run_main("timing_fast.txt", "timing_fast.txt", sdc="no_derate.sdc")
         self.assertEqual(status, 1)
         self.assertEqual(figures, {})
 

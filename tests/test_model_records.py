@@ -1,7 +1,9 @@
 """Tests of the readers and fits of scripts/model_records.py, on tests/cases/model/blocks/ and on synthetic
 numbers with known answers."""
 
+import shutil
 import sys
+import tempfile
 import unittest
 from pathlib import Path
 
@@ -25,7 +27,13 @@ class SampleTest(unittest.TestCase):
             model_records.sample_figures("code = 25\ncode = 26\n", ("code",))
 
     def test_samples_in_numeric_order_and_the_failed_one_listed(self):
-        samples, failed = model_records.block_samples(CASES / "blocks", NAMES)
+        # the cases are the command logs of four runs, laid out here as signoff lays out a run
+        folder = Path(self.enterContext(tempfile.TemporaryDirectory()))
+        for case in (CASES / "blocks").glob("*.txt"):
+            run = folder / "spec" / "model_blocks" / case.stem
+            run.mkdir(parents=True)
+            shutil.copy(case, run / "command.log")
+        samples, failed = model_records.block_samples(folder, NAMES)
         self.assertEqual(list(samples), [1, 2, 10])
         self.assertEqual(failed, [3])
         self.assertEqual(samples[10], {"target_mv": 125.0, "slope_factor": 1.41, "ramp_offset": 0.00019})

@@ -122,7 +122,8 @@ set-up:
 them), installs numpy and matplotlib with pip where they are missing, and runs `make test`.
 
 Run times on this machine: one whole-circuit trim with the extracted core takes about 1.5 minutes
-on one thread on an otherwise idle machine (run A 74 s at tt). The whole `bash .ci/run` in a fresh
+on one thread on an otherwise idle machine (run A took 74 s of the 85 s of
+`signoff sim signoff/gatlog.toml trim --corner tt --samples 0` on commit 08154dc). The whole `bash .ci/run` in a fresh
 clone of commit e943174 took 19.0 minutes on 8 cores, 18.2 of them in the sign-off step, with both
 configurations running side by side. signoff/gatlog.toml runs 21 whole-circuit trims, 18 drift runs
 of one trim each and three model benches of one trim and three block runs each, and its planted

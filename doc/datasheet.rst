@@ -43,7 +43,9 @@ ibias       input      1 uA sunk by the macro, constant over temperature; sets t
 iptat       input      1 uA at 27 C sunk by the macro, proportional to absolute temperature; feeds
                        only the DAC reference
 in          input      signal current, DC-free; the node sits near 0.55 V
-bp, lp      output     band-pass and low-pass signal currents, DC-free; compliance 0.4 to 0.9 V
+bp, lp      output     band-pass and low-pass signal currents on an idle DC current that mismatch
+                       and the corner set; no run of the project measures that current, so the
+                       next stage must tolerate or remove it; compliance 0.4 to 0.9 V
 code[5:0]   input      tuning code from the trim logic
 half        input      adds half an LSB to the tuning current once the code is frozen
 integrate   input      high: the replica current charges Crep

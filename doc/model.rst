@@ -61,7 +61,10 @@ ibias                                                         input real      bi
                                                                               expander bias, driver limit)
 iptat                                                         input real      PTAT current in A, 1 uA at 27 C (DAC)
 in                                                            input real      signal current in A, DC-free
-bp, lp                                                        output real     output signal currents in A, DC-free
+bp, lp                                                        output real     output signal currents in A,
+                                                                              with no idle DC current; the
+                                                                              transistors' outputs carry one
+                                                                              (gatlog datasheet, Ports)
 code[5:0], half, integrate, ramp_reset, trim_en, precharge    input logic     from the trim logic
 cmp                                                           output logic    high when the ramp is above the target
 ============================================================  ==============  ===========================================
